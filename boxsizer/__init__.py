@@ -1,0 +1,1 @@
+"""Smallest-area sizing of analog blocks on IHP SG13G2."""

@@ -1,0 +1,146 @@
+Design review findings
+======================
+
+The plan in *boxsizer architecture* was examined before any design work, and
+*Design review of the architecture* reports seven faults in it, each shown by
+a concrete failing case. Rows 8 and 9 come from a second reading of the plan,
+which was made by reading only, with nothing simulated. For every finding the
+table below gives the fix that the plan takes and the test or sign-off row
+that is meant to cover it. A test named here is not claimed to pass. Where the
+part is not built yet, the table names the pending row that stands for it, and
+you will see that row in the pending list that CI prints until the part passes.
+Figures in the failing cases are quoted from those two sources and were not
+rerun for this table. Equation and table numbers refer to *High gain two-stage
+amplifier with positive capacitive feedback compensation*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 28 25 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A gain magnitude hides an inverted, latched first stage.
+     - high
+     - When M3b is a little wider than M3a, the servo holds the outputs at the
+       unstable middle point and the stage reads more gain than a sound one,
+       with the wrong sign. An amplifier just past the sign change of R1 would
+       then pass dc_gain.
+     - The ac and mc benches sign gain_db by the real part of the gain at the
+       reading frequency, so an inverted stage reads negative. The planted
+       fault sizes M3b just past the sign change of R1 at every corner.
+     - The ac bench is tested on a macromodel with negative first-stage gain
+       in ``tests/test_ac_bench.py`` (``test_negative_first_stage_reads_negative``).
+       The planted M3b fault is not built yet and stands as
+       boxsizer:fault_m3b_wider. The signed gain of the mc bench is pending
+       under pcf_ota:spec.
+   * - 2
+     - The Monte Carlo rows cannot see a violated stability bound (24).
+     - high
+     - A sizing with gm5R1 = 4 and Cc = 1 pF meets (24) at 5 pF, but a
+       mismatch sample that raises R1 2.5 times turns alpha negative and puts
+       poles in the right half plane. R1 stays positive and the DC sweep stays
+       monotonic, so neither mc_latched nor mc_gain fails.
+     - The binding row mc_unstable flags a right-half-plane pole of the open
+       loop at 5 pF in every sample at every corner. The tool also checks (24)
+       at 5 pF with the largest R1 that its 4.5 sigma mismatch gives.
+     - Not built. The rows are pending under pcf_ota:spec (mc_unstable) and
+       boxsizer:optimizer. The unit test of bound (24) comes with
+       boxsizer:equations.
+   * - 3
+     - The budget's R2 of 7 MOhm breaks the 4.5 sigma latch limit.
+     - high
+     - With 20 uA in each load device, a 10/10 um sg13_hv_nmos load allows
+       an R2 of only about 1.75 MOhm at 4.5 sigma. A 7 MOhm design with
+       100 um2 loads latches at about 1.1 sigma, so at least one of the 30
+       seeds is almost certain to latch.
+     - R2 is held near 2 MOhm by the mismatch limit, which is evaluated with
+       the outputs balanced. The second-stage gain is taken from gm5 (90 to
+       180 uS at 40 uA a side).
+     - The first sizing is a hand sizing that keeps R2 near 2 MOhm (see the
+       note "pcf_ota first sizing"). The optimiser test is pending under
+       boxsizer:optimizer, and mc_latched under pcf_ota:spec.
+   * - 4
+     - The budget sized GBW from a single-pole estimate.
+     - medium
+     - Sizing 73 dB and 20 MHz at 5 pF from A0 times p1 asks for a gm5 of
+       25 uS into 7.1 MOhm, which needs about 3 V of overdrive. The crossover
+       lies above p2, as Table 2 of the paper shows, so GBW follows A0 p1 p2
+       over the zero.
+     - GBW and phase margin are computed from (16) with p2, the zero and the
+       cascode pole, and the tool never sizes from A0 times p1 alone.
+     - The hand sizing computes GBW from (16). The equation test is pending
+       under boxsizer:equations_vs_macromodel and boxsizer:equations.
+   * - 5
+     - The DC servo corrupts the gain reading.
+     - medium
+     - The servo loop with its 0.01 Hz corner crosses over near 45 Hz in a
+       73 dB amplifier, so a gain read against the bench source is far too
+       low at 1 Hz and 10 Hz. The usable window also moves with every corner
+       and sample.
+     - The ac and mc benches take the gain as the output over the block's own
+       input pins, where the servo drops out at every frequency.
+     - The ac bench takes the gain at the block's own pins, and
+       ``tests/test_ac_bench.py`` tests it on a macromodel of known A0, GBW
+       and phase margin.
+   * - 6
+     - A common-centroid pair cannot be one subcell per instance.
+     - medium
+     - M1 with 8 fingers is one schematic instance, but a 2 x 2 centroid
+       places it in two or four cells. The area report then either raises an
+       error or compares one piece with the whole of M1.
+     - Matched devices are drawn as unit subcells named after the instance
+       with a unit suffix. LVS merges the parallel units, and the area report
+       sums them.
+     - The layout script splits matched devices into unit subcells named
+       M1_u0, M1_u1 and so on, and LVS in ``signoff run signoff/pcf_ota.toml``
+       merges them. The area report test is pending under
+       boxsizer:area_report.
+   * - 7
+     - The buffer's planted fault cannot pass while the buffer has no layout.
+     - medium
+     - Without a layout every row of the buffer fails on the clean copy too,
+       so a fault aimed at the row proves nothing. If the build recomputed the
+       prediction from the patched sizing, the measured and predicted currents
+       would move together and the ratio would stay near 1.
+     - The fault names the item quiescent_current/schematic until the layout
+       exists. The prediction is stored when the buffer is sized and is never
+       recomputed by the build. The buffer layout is the last step before a
+       release.
+     - Not built. The rows are pending under classab_buffer:faults and
+       boxsizer:fault_classab_bias.
+   * - 8
+     - The buffer has no compensation, and an oscillating follower passes
+       every binding row.
+     - high
+     - The buffer has two gain stages in unity feedback and no compensation
+       capacitor, and a hand estimate with assumed values puts unity loop gain
+       near 40 MHz with about 10 degrees of margin before the cascode poles
+       are counted. Its binding rows are DC figures, which ngspice finds even
+       where the loop is unstable, and its phase_margin row is a stretch row.
+     - The buffer gets Miller compensation, a stated range of load
+       capacitance and a minimum phase margin over that range at every corner
+       and across the input range. The margin must be an optimiser constraint
+       and a project test, because the optimiser minimises area under binding
+       rows only and would shrink an unconstrained capacitor to nothing.
+     - Not built. The rule goes into the buffer's plan, and the work is
+       pending under classab_buffer:spec and boxsizer:buffer_sizing.
+   * - 9
+     - The check of the left-out corner crossings cannot see a loss of gain,
+       margin or stability.
+     - medium
+     - The crossings are run once with the op bench, which prints only
+       idd_ua. At fast, -40 C with wcs capacitors, Cc grows while the 5 pF
+       load does not, so a sizing near bound (24) at ff_cold can gain a
+       right-half-plane pole there at almost the same supply current.
+     - The ac bench at every load and the mc bench are run at each crossing
+       for every final sizing, not only the first. A failing crossing joins
+       the optimiser's corners and the design is mended. It never becomes a
+       new pending row, because only rows whose reason starts with 'tool:'
+       may be added to the pending list.
+     - Not built. The rule goes with the crossings, which are pending under
+       boxsizer:crossings.
