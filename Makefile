@@ -10,15 +10,25 @@ DESIGN := designs/pcf_ota
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all schematic netlist layout signoff test clean
+SOURCES := $(wildcard boxsizer/*.py)
+
+.PHONY: all schematic views netlist layout signoff test clean
 
 all: netlist layout
 
-# schematic from the sizing file
-schematic: $(DESIGN)/pcf_ota.sch
+# Schematic from the sizing file, written into the build beside a copy of the
+# symbol, so that signoff can compare it with the committed view
+schematic: $(BUILD)/pcf_ota.sch
 
-$(DESIGN)/pcf_ota.sch: $(DESIGN)/sizing.toml boxsizer/schematic.py boxsizer/topology.py boxsizer/sizing.py
+$(BUILD)/pcf_ota.sch: $(DESIGN)/sizing.toml $(DESIGN)/pcf_ota.sym $(SOURCES)
+	mkdir -p $(BUILD)
 	$(PYTHON) -m boxsizer.cli schematic $(DESIGN)/sizing.toml -o $@
+	cp $(DESIGN)/pcf_ota.sym $(BUILD)/pcf_ota.sym
+
+# Renew the committed views after a change of sizing
+views: $(BUILD)/pcf_ota.sch $(BUILD)/pcf_ota.gds
+	cp $(BUILD)/pcf_ota.sch $(DESIGN)/pcf_ota.sch
+	cp $(BUILD)/pcf_ota.lef $(DESIGN)/pcf_ota.lef
 
 # netlist of the schematic as the subcircuit pcf_ota
 netlist: $(BUILD)/pcf_ota.spice
@@ -32,10 +42,10 @@ $(BUILD)/pcf_ota.spice: XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xsch
 # when HOME has no .xschem. It can also exit 0 without writing a netlist or
 # with symbols missing, so the file is checked afterwards. top_is_subckt
 # writes the top level as a .subckt in the pin order of pcf_ota.sym.
-$(BUILD)/pcf_ota.spice: $(DESIGN)/pcf_ota.sch $(DESIGN)/pcf_ota.sym
+$(BUILD)/pcf_ota.spice: $(BUILD)/pcf_ota.sch
 	mkdir -p $(BUILD) $$HOME/.xschem
 	rm -f $@
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)) -N pcf_ota.spice $(DESIGN)/pcf_ota.sch < /dev/null > $(BUILD)/netlist.log 2>&1 || { tail -n 30 $(BUILD)/netlist.log; rm -f $@; exit 1; }
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)) -N pcf_ota.spice $(BUILD)/pcf_ota.sch < /dev/null > $(BUILD)/netlist.log 2>&1 || { tail -n 30 $(BUILD)/netlist.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt pcf_ota ' $@ || { echo "netlist: xschem wrote no .subckt pcf_ota into $@"; tail -n 30 $(BUILD)/netlist.log; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; echo "netlist: symbols missing in $@"; rm -f $@; exit 1; }
 	@echo "netlist: wrote $@"
@@ -43,12 +53,14 @@ $(BUILD)/pcf_ota.spice: $(DESIGN)/pcf_ota.sch $(DESIGN)/pcf_ota.sym
 # layout
 layout: $(BUILD)/pcf_ota.gds
 
-$(BUILD)/sizing.tcl: $(DESIGN)/sizing.toml boxsizer/layout.py boxsizer/sizing.py
+$(BUILD)/sizing.tcl: $(DESIGN)/sizing.toml $(SOURCES)
 	$(PYTHON) -m boxsizer.cli layout-tcl $(DESIGN)/sizing.toml -o $@
 
 $(BUILD)/pcf_ota.gds: $(BUILD)/sizing.tcl $(DESIGN)/layout.tcl
 	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$(DESIGN)/layout.tcl < /dev/null > layout.log 2>&1 || { tail -n 30 layout.log; exit 1; }
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -n 30 $(BUILD)/layout.log; exit 1; }
+	@test -s $(BUILD)/pcf_ota.lef || { echo "layout: Magic wrote no LEF"; exit 1; }
+	@grep layout: $(BUILD)/layout.log | tail -n 1
 
 signoff: netlist layout
 	signoff run signoff/pcf_ota.toml

@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import schematic, sizing
+from . import layout, schematic, sizing
 
 
 def write_atomically(path, text):
@@ -32,6 +32,12 @@ def run_schematic(arguments):
     print(f"boxsizer: wrote {output}")
 
 
+def run_layout_tcl(arguments):
+    loaded = sizing.load(arguments.sizing)
+    write_atomically(arguments.output, layout.tcl_text(loaded, schematic.source_name(arguments.sizing)))
+    print(f"boxsizer: wrote {arguments.output}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="boxsizer", description="Size analog blocks on IHP SG13G2 and write their views.")
     commands = top.add_subparsers(dest="command", metavar="command", required=True)
@@ -42,7 +48,11 @@ def parser():
     command.add_argument("-o", "--output", type=Path, help="schematic to write (default: <cell>.sch beside the sizing file)")
     command.set_defaults(run=run_schematic)
 
-    # layout-tcl and later commands are added here
+    # layout-tcl
+    command = commands.add_parser("layout-tcl", help="write the layout parameters of a sizing file for Magic")
+    command.add_argument("sizing", help="sizing file, for example designs/pcf_ota/sizing.toml")
+    command.add_argument("-o", "--output", type=Path, required=True, help="Tcl file to write")
+    command.set_defaults(run=run_layout_tcl)
     return top
 
 

@@ -1,7 +1,5 @@
 # Layout parameters for Magic
 
-from pathlib import Path
-
 from . import topology
 
 
@@ -42,10 +40,3 @@ def tcl_text(sizing, source):
         )
     return "\n".join(lines) + "\n"
 
-
-def write_tcl(sizing, output, source):
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = output.with_suffix(output.suffix + ".tmp")
-    temporary.write_text(tcl_text(sizing, source))
-    temporary.replace(output)

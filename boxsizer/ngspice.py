@@ -10,7 +10,7 @@ KIT = "ihp-sg13g2"
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
 
-# Lines after which a run's figures can't be trusted, even when ngspice exits with 0
+# Treat these lines as a failed run, even where ngspice exits with 0
 FAULT = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such (command|vector)"
     r"|unable to open|undefined parameter|could not find|too (few|many) parameters|is not a valid .* line"
@@ -49,6 +49,7 @@ def render_bench(bench, netlist, models=(), **parameters):
 
 def run(text, figures, deck="deck.sp", timeout=120):
     """Run a deck in batch mode on one thread and return the figures named, as {name: float}."""
+    # Write the deck and the kit's start-up file into a run folder of its own
     with tempfile.TemporaryDirectory(prefix="ngspice-") as folder:
         path = Path(folder, Path(deck).name)
         path.write_text(text)
@@ -64,6 +65,7 @@ def run(text, figures, deck="deck.sp", timeout=120):
         except subprocess.TimeoutExpired:
             raise NgspiceError(deck, f"ngspice ran longer than {timeout} s") from None
 
+    # Fail on the first fault line, then on the exit code
     output = done.stdout.splitlines() + done.stderr.splitlines()
     faults = [line.strip() for line in output if FAULT.search(line)]
     if faults:

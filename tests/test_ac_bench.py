@@ -35,23 +35,26 @@ def macromodel_values():
 
 def expected(polarity, cload):
     """A0 in dB, the unity-gain frequency in MHz and the margin, from the macromodel's own values."""
-    v = macromodel_values()
-    a0 = polarity * 2 * v["gm1"] * v["r1"] * v["gm2"] * v["r2"]
-    zero = 1 / (v["rz"] * v["c1"])
-    p1 = 1 / ((v["r1"] + v["rz"]) * v["c1"])
-    p2 = 1 / (v["r2"] * (v["c2"] + cload))
+    values = macromodel_values()
+    a0 = polarity * 2 * values["gm1"] * values["r1"] * values["gm2"] * values["r2"]
+    zero = 1 / (values["rz"] * values["c1"])
+    p1 = 1 / ((values["r1"] + values["rz"]) * values["c1"])
+    p2 = 1 / (values["r2"] * (values["c2"] + cload))
 
     # Solve |A(jw)| = 1 as a quadratic in w squared
     roots = np.roots([1 / (p1 * p2) ** 2, 1 / p1**2 + 1 / p2**2 - a0**2 / zero**2, 1 - a0**2])
     unity = np.sqrt(max(root.real for root in roots if abs(root.imag) < 1e-9 * abs(root) and root.real > 0))
 
-    # Unwrap the phase from 1 Hz, where the bench's sweep starts
-    omega = np.logspace(np.log10(2 * np.pi), np.log10(unity), 4000)
+    # Unwrap the phase from 10 Hz, where the bench reads the low-frequency gain
+    omega = np.logspace(np.log10(2 * np.pi * 10), np.log10(unity), 4000)
     s = 1j * omega
     gain = a0 * (1 + s / zero) / ((1 + s / p1) * (1 + s / p2))
-    phase = np.degrees(np.unwrap(np.angle(gain)))[-1]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
     assert abs(abs(gain[-1]) - 1) < 1e-9
-    return np.sign(a0) * 20 * np.log10(abs(a0)), unity / (2 * np.pi) / 1e6, 180 + phase
+
+    # Count an inverted stage's margin from zero, as it starts from positive feedback
+    start = 180 if a0 > 0 else 0
+    return np.sign(a0) * 20 * np.log10(abs(a0)), unity / (2 * np.pi) / 1e6, start - (phase[0] - phase[-1])
 
 
 def run_ac(polarity, cload):
@@ -69,6 +72,8 @@ def test_ac_bench_reads_macromodel(polarity, cload):
     assert figures["gain_db"] == pytest.approx(gain_db, abs=0.1)
     assert figures["gbw_mhz"] == pytest.approx(gbw_mhz, rel=0.02)
     assert figures["pm_deg"] == pytest.approx(pm_deg, abs=1.0)
+    if polarity < 0:
+        assert figures["pm_deg"] < 0
 
     # Check that the servo found the built-in offset
     assert figures["offset_mv"] == pytest.approx(1e3 * macromodel_values()["vos"], abs=1e-4)
@@ -99,3 +104,11 @@ def test_op_bench_counts_reference(vdd):
     expected_ua = 1e6 * values["iq"] * vdd / values["vref"] + 10
     print(f"op bench at {vdd} V: {idd_ua:.3f} uA (expected {expected_ua:.3f})")
     assert idd_ua == pytest.approx(expected_ua, abs=0.01)
+
+
+def test_negative_first_stage_reads_negative():
+    print("running the ac bench on the inverted macromodel")
+    figures = run_ac(-1, "5p")
+    print(f"inverted: gain {figures['gain_db']:.3f} dB, margin {figures['pm_deg']:.2f} deg")
+    assert figures["gain_db"] < -70
+    assert figures["pm_deg"] < 0

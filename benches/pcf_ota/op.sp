@@ -3,12 +3,12 @@ XDUT vdd 0 inp inn outp outn ibias pcf_ota
 VDD vdd 0 {vdd}
 IBIAS ibias 0 10u
 
-* Hold the outputs balanced with a high-gain servo on the input
+* Hold the outputs balanced with a servo on the input, of DC gain 50 as in the ac bench
 VCM cm 0 {vicm}
 ESERVOP inp cm servo 0 0.5
 ESERVON inn cm servo 0 -0.5
-GSERVO servo 0 outp outn 1u
-RSERVO servo 0 1e12
+GSERVO servo 0 outp outn 50m
+RSERVO servo 0 1e3
 
 .control
 * Read the whole current from the supply, reference branch included

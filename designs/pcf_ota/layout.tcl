@@ -15,7 +15,9 @@ set rule [dict create \
     bus_pitch 0.6 \
     bus_edge 0.45 \
     unit_gap 1.0 \
-    row_gap 1.6 \
+    row_gap 1.2 \
+    row_pad 1.3 \
+    row_max 50.0 \
     trunk_w 0.3 \
     trunk_pitch 0.8 \
     ring_w 0.6 \
@@ -243,6 +245,36 @@ proc single_row {group} {
     return $slots
 }
 
+# Draw the unit cells of a row and return its width
+proc row_width {slots top_net} {
+    global groups
+    set width 0.0
+    foreach item $slots {
+        set spec [dict get $groups [dict get $item group]]
+        set nf [expr {[dict get $item dummy] ? 1 : [dict get $spec nf]}]
+        set side [expr {[dict get $item g] eq $top_net || [dict get $item dummy] ? "top" : "bottom"}]
+        set geometry [make_unit [dict get $item cell] [dict get $spec model] [dict get $spec w] \
+            [dict get $spec l] $nf $side [dict get $item dummy]]
+        lassign [dict get $geometry bbox] bx1 by1 bx2 by2
+        set width [expr {$width + $bx2 - $bx1 + [r unit_gap]}]
+    }
+    return $width
+}
+
+# Fold a row that is wider than the floorplan allows into equal rows, each with its own end dummies
+proc fold {slots top_net} {
+    set width [row_width $slots $top_net]
+    set count [expr {int(ceil($width / [r row_max]))}]
+    if {$count <= 1} {return [list $slots]}
+    set inner [lrange $slots 1 end-1]
+    set per [expr {int(ceil([llength $inner] / double($count)))}]
+    set rows {}
+    for {set start 0} {$start < [llength $inner]} {incr start $per} {
+        lappend rows [concat [list [lindex $slots 0]] [lrange $inner $start [expr {$start + $per - 1}]] [list [lindex $slots end]]]
+    }
+    return $rows
+}
+
 # Place one row with its left edge at x and its diffusion centre at y
 proc place_row {name slots x y top_net} {
     global groups placed
@@ -354,15 +386,23 @@ set dummy_count 0
 
 # Rows from top to bottom, with the gate net that takes the upper pads
 set floor {}
-lappend floor [list bias [mirror_row ref {tail1 tail2 casbias}] IBIAS pmos_bias]
+proc add_rows {name slots top_net block} {
+    global floor
+    set index 0
+    foreach row [fold $slots $top_net] {
+        lappend floor [list ${name}_$index $row $top_net $block]
+        incr index
+    }
+}
+add_rows bias [mirror_row ref {tail1 tail2 casbias}] IBIAS pmos_bias
 set pair [centroid_rows pair]
-lappend floor [list pair_upper [lindex $pair 0] INP pmos_pair]
-lappend floor [list pair_lower [lindex $pair 1] INP pmos_pair]
-lappend floor [list driver [interdigitated_row driver ""] N1 pmos_second]
-lappend floor [list cascode [interdigitated_row cascode ""] VCAS pmos_second]
-lappend floor [list load1 [interdigitated_row load1a load1b] N1 nmos]
-lappend floor [list load2 [interdigitated_row load2a load2b] OUTP nmos]
-lappend floor [list casdiode [single_row casdiode] VCAS nmos]
+add_rows pair_upper [lindex $pair 0] INP pmos_pair
+add_rows pair_lower [lindex $pair 1] INP pmos_pair
+add_rows driver [interdigitated_row driver ""] N1 pmos_second
+add_rows cascode [interdigitated_row cascode ""] VCAS pmos_second
+add_rows load1 [interdigitated_row load1a load1b] N1 nmos
+add_rows load2 [interdigitated_row load2a load2b] OUTP nmos
+add_rows casdiode [single_row casdiode] VCAS nmos
 
 # Place the rows downwards, with room for rings between blocks
 set left 0.0
@@ -377,11 +417,11 @@ foreach entry $floor {
         set y [expr {$y - [r block_gap]}]
     }
     set block $block_name
-    set y [expr {$y - $w / 2.0 - 2.0}]
+    set y [expr {$y - $w / 2.0 - [r row_pad]}]
     set height [place_row $name $slots $left [snap $y] $top_net]
     puts [format "layout: row %s at y %.3f" $name $y]
     dict lappend blocks $block_name $name
-    set y [expr {$y - $w / 2.0 - 2.0 - [r row_gap]}]
+    set y [expr {$y - $w / 2.0 - [r row_pad] - [r row_gap]}]
 }
 
 # ----------------------------------------------------------------
@@ -594,12 +634,14 @@ via via3 $vx $sy1
 # Ports on metal4 in the top cell
 # ----------------------------------------------------------------
 
+# Extend each port's trunk past its last via and label that end
 set port_index 1
 foreach port $ports {
     set tx [dict get $trunk_x $port]
     lassign [dict get $reach $port] low high
-    set py [snap [expr {$high}]]
-    box values [snap [expr {$tx - 0.1}]]um [snap [expr {$py - 0.1}]]um [snap [expr {$tx + 0.1}]]um [snap [expr {$py + 0.1}]]um
+    set trunk_top [expr {$high + 0.3}]
+    rect metal4 [expr {$tx - $trunk_half}] $trunk_top [expr {$tx + $trunk_half}] [expr {$trunk_top + 1.2}]
+    box values [snap [expr {$tx - $trunk_half}]]um [snap [expr {$trunk_top + 0.6}]]um [snap [expr {$tx + $trunk_half}]]um [snap [expr {$trunk_top + 1.2}]]um
     label $port FreeSans 0.3 0 0 0 c metal4
     port make $port_index
     incr port_index
@@ -615,4 +657,5 @@ lassign $bbox bx1 by1 bx2 by2
 puts [format "layout: %s is %.2f x %.2f um, %.0f um2" $cell [expr {$bx2 - $bx1}] [expr {$by2 - $by1}] [expr {($bx2 - $bx1) * ($by2 - $by1)}]]
 save $cell
 gds write $cell.gds
+lef write $cell.lef -hide
 quit -noprompt
