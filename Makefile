@@ -12,15 +12,23 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 SOURCES := $(wildcard boxsizer/*.py)
 
-.PHONY: all schematic views netlist layout signoff test clean
+.PHONY: all install schematic views netlist layout signoff test clean
 
 all: netlist layout
+
+# Python packages of the project, installed once
+install: build/.installed
+
+build/.installed: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
 
 # Schematic from the sizing file, written into the build beside a copy of the
 # symbol, so that signoff can compare it with the committed view
 schematic: $(BUILD)/pcf_ota.sch
 
-$(BUILD)/pcf_ota.sch: $(DESIGN)/sizing.toml $(DESIGN)/pcf_ota.sym $(SOURCES)
+$(BUILD)/pcf_ota.sch: $(DESIGN)/sizing.toml $(DESIGN)/pcf_ota.sym $(SOURCES) build/.installed
 	mkdir -p $(BUILD)
 	$(PYTHON) -m boxsizer.cli schematic $(DESIGN)/sizing.toml -o $@
 	cp $(DESIGN)/pcf_ota.sym $(BUILD)/pcf_ota.sym
@@ -65,8 +73,8 @@ $(BUILD)/pcf_ota.gds: $(BUILD)/sizing.tcl $(DESIGN)/layout.tcl
 signoff: netlist layout
 	signoff run signoff/pcf_ota.toml
 
-test:
+test: build/.installed
 	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build
+	rm -rf build/pcf_ota build/signoff

@@ -14,20 +14,24 @@ set rule [dict create \
     bus_w 0.3 \
     bus_pitch 0.6 \
     bus_edge 0.45 \
-    unit_gap 1.0 \
-    row_gap 1.2 \
-    row_pad 1.3 \
-    row_max 50.0 \
+    unit_gap 0.6 \
+    row_gap 0.6 \
+    row_pad 1.1 \
+    column_max 36.0 \
+    band_max 95.0 \
     trunk_w 0.3 \
-    trunk_pitch 0.8 \
+    trunk_pitch 0.6 \
     ring_w 0.6 \
     ring_contact 0.3 \
     ring_metal 0.5 \
-    ring_margin 1.6 \
+    ring_margin 1.2 \
     well_margin 0.8 \
-    block_gap 2.4 \
+    well_space 1.0 \
+    block_gap 3.0 \
     strap_w 0.6 \
     cap_gap 2.0 \
+    cap_offset 3.0 \
+    strip_gap 1.0 \
 ]
 
 proc r {key} {
@@ -102,11 +106,14 @@ proc make_unit {name model w l nf gate_side dummy} {
     select top cell
     erase labels
 
-    # Lengthen every gate pad away from the channel to meet the metal2 area rule
-    set outward [expr {$gate_y > 0 ? 0.6 : -0.6}]
-    for {set index 0} {$index < $nf} {incr index} {
-        set gx [expr {$x0 + ($index + 0.5) * $pitch}]
-        rect metal2 [expr {$gx - 0.11}] $gate_y [expr {$gx + 0.11}] [expr {$gate_y + $outward}]
+    # Lengthen the small gate pads of short devices away from the channel to
+    # meet the metal2 area rule
+    if {$l < 0.75} {
+        set outward [expr {$gate_y > 0 ? 0.6 : -0.6}]
+        for {set index 0} {$index < $nf} {incr index} {
+            set gx [expr {$x0 + ($index + 0.5) * $pitch}]
+            rect metal2 [expr {$gx - 0.11}] $gate_y [expr {$gx + 0.11}] [expr {$gate_y + $outward}]
+        }
     }
 
     # Tie a dummy's gate to its first contact in metal1
@@ -262,9 +269,9 @@ proc row_width {slots top_net} {
 }
 
 # Fold a row that is wider than the floorplan allows into equal rows, each with its own end dummies
-proc fold {slots top_net} {
+proc fold {slots top_net limit} {
     set width [row_width $slots $top_net]
-    set count [expr {int(ceil($width / [r row_max]))}]
+    set count [expr {int(ceil($width / $limit))}]
     if {$count <= 1} {return [list $slots]}
     set inner [lrange $slots 1 end-1]
     set per [expr {int(ceil([llength $inner] / double($count)))}]
@@ -275,44 +282,56 @@ proc fold {slots top_net} {
     return $rows
 }
 
-# Place one row with its left edge at x and its diffusion centre at y
+# Place one row with its left edge at x and the top of its diffusion at y.
+# Units of different finger widths share the row with their tops aligned, and
+# the source and drain buses run where every finger reaches.
 proc place_row {name slots x y top_net} {
     global groups placed
-    set first [dict get $groups [dict get [lindex $slots 0] group]]
-    set w [dict get $first w]
 
-    # Draw the unit cells; every unit of a row shares its finger width
+    # Draw the unit cells
     set cursor $x
     set members {}
+    set widest 0.0
+    set narrowest 1e9
+    set model ""
     foreach item $slots {
         set spec [dict get $groups [dict get $item group]]
-        if {abs([dict get $spec w] - $w) > 1e-6} {
-            error "layout: row $name mixes finger widths $w and [dict get $spec w] um"
+        set w [dict get $spec w]
+        if {$model ne "" && [dict get $spec model] ne $model} {
+            error "layout: row $name mixes $model and [dict get $spec model]"
         }
+        set model [dict get $spec model]
+        set widest [expr {max($widest, $w)}]
+        set narrowest [expr {min($narrowest, $w)}]
         set nf [expr {[dict get $item dummy] ? 1 : [dict get $spec nf]}]
         set side [expr {[dict get $item g] eq $top_net || [dict get $item dummy] ? "top" : "bottom"}]
-        set geometry [make_unit [dict get $item cell] [dict get $spec model] $w \
+        set geometry [make_unit [dict get $item cell] $model $w \
             [dict get $spec l] $nf $side [dict get $item dummy]]
         lassign [dict get $geometry bbox] bx1 by1 bx2 by2
         set origin [snap [expr {$cursor - $bx1}]]
         dict set item x $origin
-        dict set item side $side
+        dict set item y [snap [expr {$y - $w / 2.0}]]
         dict set item geometry $geometry
         lappend members $item
         set cursor [expr {$origin + $bx2 + [r unit_gap]}]
     }
 
     load $::cell
+    set bottom 1e9
+    set top -1e9
     foreach item $members {
         set cellname [dict get $item cell]
         box values 0 0 0 0
-        getcell $cellname child 0 0 parent [dict get $item x]um ${y}um
+        getcell $cellname child 0 0 parent [dict get $item x]um [dict get $item y]um
         if {[dict get $item dummy]} {
             identify ${cellname}_$::dummy_count
             incr ::dummy_count
         } else {
             identify $cellname
         }
+        lassign [dict get [dict get $item geometry] bbox] bx1 by1 bx2 by2
+        set bottom [expr {min($bottom, [dict get $item y] + $by1)}]
+        set top [expr {max($top, [dict get $item y] + $by2)}]
     }
 
     # Assign source and drain buses, the supply first
@@ -326,15 +345,16 @@ proc place_row {name slots x y top_net} {
     set supplies [lsearch -all -inline -regexp $bus_nets {^VDD$|^VSS$}]
     set others [lsearch -all -inline -not -regexp $bus_nets {^VDD$|^VSS$}]
     set bus_nets [concat $supplies $others]
-    set top_bus [expr {$w / 2.0 - [r bus_edge]}]
+    set highest [expr {$y - [r bus_edge]}]
+    set lowest [expr {$y - $narrowest + [r bus_edge]}]
     set bus_y [dict create]
     set index 0
     foreach net $bus_nets {
-        set level [expr {$top_bus - $index * [r bus_pitch]}]
-        if {$level < -$top_bus - 1e-6} {
-            error "layout: row $name needs [llength $bus_nets] buses, more than a finger of $w um holds"
+        set level [expr {$highest - $index * [r bus_pitch]}]
+        if {$level < $lowest - 1e-6} {
+            error "layout: row $name needs [llength $bus_nets] buses, more than a finger of $narrowest um holds"
         }
-        dict set bus_y $net [expr {$y + $level}]
+        dict set bus_y $net $level
         incr index
     }
 
@@ -349,84 +369,126 @@ proc place_row {name slots x y top_net} {
         }
     }
 
-    # Gate buses at the pad levels
+    # Put each gate bus at the outermost pad of its net
     set gate_y [dict create]
     foreach item $members {
         if {[dict get $item dummy]} continue
-        set geometry [dict get $item geometry]
         set net [dict get $item g]
-        set level [expr {$y + [dict get $geometry gate_y]}]
-        if {[dict exists $gate_y $net] && abs([dict get $gate_y $net] - $level) > 1e-6} {
-            error "layout: row $name has gate pads of $net at two levels"
-        }
-        dict set gate_y $net $level
-        foreach gx [dict get $geometry gates] {
-            via via2 [expr {[dict get $item x] + $gx}] $level
+        set level [expr {[dict get $item y] + [dict get [dict get $item geometry] gate_y]}]
+        if {![dict exists $gate_y $net]} {
+            dict set gate_y $net $level
+        } elseif {$net eq $top_net} {
+            dict set gate_y $net [expr {max([dict get $gate_y $net], $level)}]
+        } else {
+            dict set gate_y $net [expr {min([dict get $gate_y $net], $level)}]
         }
     }
 
-    set left [expr {$x - 0.3}]
+    # Join every pad to its bus, with a metal3 stub where the pad sits inside the bus level
+    set half [expr {[r bus_w] / 2.0}]
+    foreach item $members {
+        if {[dict get $item dummy]} continue
+        set geometry [dict get $item geometry]
+        set level [expr {[dict get $item y] + [dict get $geometry gate_y]}]
+        set bus [dict get $gate_y [dict get $item g]]
+        foreach gx [dict get $geometry gates] {
+            set px [expr {[dict get $item x] + $gx}]
+            via via2 $px $level
+            if {abs($level - $bus) > 1e-6} {
+                set beyond [expr {$level > $bus ? $level + 0.15 : $level - 0.15}]
+                rect metal3 [expr {$px - $half}] $beyond [expr {$px + $half}] $bus
+            }
+        }
+    }
+
     set lines {}
     dict for {net level} $bus_y {lappend lines [list $net $level]}
     dict for {net level} $gate_y {lappend lines [list $net $level]}
-    lassign [dict get [dict get [lindex $members 0] geometry] bbox] bx1 by1 bx2 by2
-    dict set placed $name [dict create lines $lines left $left right $cursor \
-        bottom [expr {$y + $by1}] top [expr {$y + $by2}] model [dict get $first model]]
-    return [expr {$by2 - $by1}]
+    dict set placed $name [dict create lines $lines left [expr {$x - 0.3}] right $cursor \
+        bottom $bottom top $top model $model]
+    return [expr {$top - $bottom}]
 }
 
 # ----------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------
 
+# The PMOS blocks stand in a column on the left, each in its own n-well ring.
+# The trunks run down a channel to their right, with the capacitors, the
+# first-stage loads and the cascode diode beyond it, and the long second-stage
+# loads lie across the bottom.
+
 cellname create $cell
 load $cell
 set placed [dict create]
+set blocks [dict create]
 set dummy_count 0
 
-# Rows from top to bottom, with the gate net that takes the upper pads
-set floor {}
-proc add_rows {name slots top_net block} {
-    global floor
+# Folded rows of one group, with the gate net that takes the upper pads
+proc rows_of {name slots top_net block limit} {
+    set entries {}
     set index 0
-    foreach row [fold $slots $top_net] {
-        lappend floor [list ${name}_$index $row $top_net $block]
+    foreach row [fold $slots $top_net $limit] {
+        lappend entries [list ${name}_$index $row $top_net $block]
         incr index
     }
+    return $entries
 }
-add_rows bias [mirror_row ref {tail1 tail2 casbias}] IBIAS pmos_bias
-set pair [centroid_rows pair]
-add_rows pair_upper [lindex $pair 0] INP pmos_pair
-add_rows pair_lower [lindex $pair 1] INP pmos_pair
-add_rows driver [interdigitated_row driver ""] N1 pmos_second
-add_rows cascode [interdigitated_row cascode ""] VCAS pmos_second
-add_rows load1 [interdigitated_row load1a load1b] N1 nmos
-add_rows load2 [interdigitated_row load2a load2b] OUTP nmos
-add_rows casdiode [single_row casdiode] VCAS nmos
 
-# Place the rows downwards, with room for rings between blocks
-set left 0.0
-set y 0.0
-set block ""
-set blocks [dict create]
-foreach entry $floor {
-    lassign $entry name slots top_net block_name
-    set spec [dict get $groups [dict get [lindex $slots 1] group]]
-    set w [dict get $spec w]
-    if {$block ne "" && $block_name ne $block} {
-        set y [expr {$y - [r block_gap]}]
+proc row_widest {slots} {
+    set widest 0.0
+    foreach item $slots {
+        set widest [expr {max($widest, [dict get $::groups [dict get $item group] w])}]
     }
-    set block $block_name
-    set y [expr {$y - $w / 2.0 - [r row_pad]}]
-    set height [place_row $name $slots $left [snap $y] $top_net]
-    puts [format "layout: row %s at y %.3f" $name $y]
-    dict lappend blocks $block_name $name
-    set y [expr {$y - $w / 2.0 - [r row_pad] - [r row_gap]}]
+    return $widest
+}
+
+# Stack rows downwards from y with their left edges at x, and return the lowest y reached
+proc stack {entries x y} {
+    global blocks
+    set block ""
+    foreach entry $entries {
+        lassign $entry name slots top_net block_name
+        if {$block ne "" && $block_name ne $block} {
+            set y [expr {$y - [r block_gap]}]
+        }
+        set block $block_name
+        set y [expr {$y - [r row_pad]}]
+        place_row $name $slots $x [snap $y] $top_net
+        puts [format "layout: row %s at x %.3f, diffusion top at y %.3f" $name $x $y]
+        dict lappend blocks $block_name $name
+        set y [expr {$y - [row_widest $slots] - [r row_pad] - [r row_gap]}]
+    }
+    return $y
+}
+
+# Extent of a list of rows
+proc rows_box {names} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach name $names {
+        set row [dict get $::placed $name]
+        set x1 [expr {min($x1, [dict get $row left])}]
+        set x2 [expr {max($x2, [dict get $row right])}]
+        set y1 [expr {min($y1, [dict get $row bottom])}]
+        set y2 [expr {max($y2, [dict get $row top])}]
+    }
+    return [list $x1 $y1 $x2 $y2]
 }
 
 # ----------------------------------------------------------------
-# Rings
+# Left column and its n-well rings
 # ----------------------------------------------------------------
+
+set column [r column_max]
+set pair [centroid_rows pair]
+set left_rows [concat \
+    [rows_of bias [mirror_row ref {tail1 tail2 casbias}] IBIAS pmos_bias $column] \
+    [rows_of pair_upper [lindex $pair 0] INP pmos_pair $column] \
+    [rows_of pair_lower [lindex $pair 1] INP pmos_pair $column] \
+    [rows_of driver [interdigitated_row driver ""] N1 pmos_second $column] \
+    [rows_of cascode [interdigitated_row cascode ""] VCAS pmos_second $column]]
+set well_edge [expr {[r ring_margin] + [r ring_w] / 2.0 + [r well_margin]}]
+set left_bottom [stack $left_rows 0.0 [expr {-$well_edge}]]
 
 # A closed tap ring with contacts and metal1
 proc ring {diffusion contact x1 y1 x2 y2} {
@@ -441,19 +503,6 @@ proc ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
-# Extent of a block of rows
-proc block_box {names} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach name $names {
-        set row [dict get $::placed $name]
-        set x1 [expr {min($x1, [dict get $row left])}]
-        set x2 [expr {max($x2, [dict get $row right])}]
-        set y1 [expr {min($y1, [dict get $row bottom])}]
-        set y2 [expr {max($y2, [dict get $row top])}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
 # Join a ring's metal1 to a crossing metal3 bus
 proc ring_tap {x y} {
     via via1 $x $y 0.22
@@ -462,9 +511,12 @@ proc ring_tap {x y} {
 }
 
 set well_rings [dict create]
+set wells {}
+set left_right -1e9
+set left_low 1e9
 dict for {block names} $blocks {
     if {![string match pmos* $block]} continue
-    lassign [block_box $names] x1 y1 x2 y2
+    lassign [rows_box $names] x1 y1 x2 y2
     set margin [r ring_margin]
     set rx1 [expr {$x1 - $margin}]
     set ry1 [expr {$y1 - $margin}]
@@ -472,20 +524,18 @@ dict for {block names} $blocks {
     set ry2 [expr {$y2 + $margin}]
     set outer [expr {[r ring_w] / 2.0 + [r well_margin]}]
     rect nwell [expr {$rx1 - $outer}] [expr {$ry1 - $outer}] [expr {$rx2 + $outer}] [expr {$ry2 + $outer}]
+    lappend wells [list [expr {$rx1 - $outer}] [expr {$ry1 - $outer}] [expr {$rx2 + $outer}] [expr {$ry2 + $outer}]]
     ring hvnsd hvnsc $rx1 $ry1 $rx2 $ry2
     dict set well_rings $block [list $rx1 $ry1 $rx2 $ry2]
+    set left_right [expr {max($left_right, $rx2 + $outer)}]
+    set left_low [expr {min($left_low, $ry1 - $outer)}]
 }
 
 # ----------------------------------------------------------------
-# Trunks, buses and ring taps
+# Channel of trunks
 # ----------------------------------------------------------------
 
-set right -1e9
-dict for {block names} $blocks {
-    lassign [block_box $names] x1 y1 x2 y2
-    set right [expr {max($right, $x2)}]
-}
-set channel [expr {$right + [r ring_margin] + [r ring_w] + [r well_margin] + 1.5}]
+set channel [expr {$left_right + 1.2}]
 set trunk_nets {VDD VSS IBIAS TAIL1 TAIL2 VCAS N1 N2 N3 N4 INP INN OUTP OUTN}
 set trunk_x [dict create]
 set index 0
@@ -495,31 +545,8 @@ foreach net $trunk_nets {
 }
 set channel_end [expr {$channel + ($index - 1) * [r trunk_pitch]}]
 
-# Run every bus of every row to its trunk
-set bus_half [expr {[r bus_w] / 2.0}]
-dict for {name row} $placed {
-    foreach line [dict get $row lines] {
-        lassign $line net level
-        set tx [dict get $trunk_x $net]
-        rect metal3 [dict get $row left] [expr {$level - $bus_half}] [expr {$tx + 0.3}] [expr {$level + $bus_half}]
-        via via3 $tx $level
-        reach $net $level
-    }
-}
-
-# Tie each n-well ring to the VDD bus of its rows where the bus crosses it
-dict for {block box} $well_rings {
-    lassign $box rx1 ry1 rx2 ry2
-    foreach name [dict get $blocks $block] {
-        foreach line [dict get [dict get $placed $name] lines] {
-            lassign $line net level
-            if {$net eq "VDD"} {ring_tap $rx2 $level}
-        }
-    }
-}
-
 # ----------------------------------------------------------------
-# Compensation capacitors
+# Compensation capacitors, one above the other beyond the channel
 # ----------------------------------------------------------------
 
 proc make_cap {name w l} {
@@ -532,87 +559,161 @@ proc make_cap {name w l} {
     save $name
 }
 
-set cap_x [expr {$channel_end + [r cap_gap] + 8.0}]
-set cap_top -2.0
+set cap_left [expr {$channel_end + [r cap_offset] + 3.0}]
+set cap_top [expr {-$well_edge}]
+set cap_right $cap_left
+set strap [expr {[r strap_w] / 2.0}]
 dict for {name spec} $caps {
     set w [dict get $spec w]
     set l [dict get $spec l]
     make_cap $name $w $l
     load $cell
-    set plate_half_x [expr {$w / 2.0 + 0.6}]
-    set plate_half_y [expr {$l / 2.0 + 0.6}]
-    set cx [snap [expr {$cap_x + $plate_half_x}]]
-    set cy [snap [expr {$cap_top - $plate_half_y}]]
+    set plate_x [expr {$w / 2.0 + 0.6}]
+    set plate_y [expr {$l / 2.0 + 0.6}]
+    set cx [snap [expr {$cap_left + $plate_x}]]
+    set cy [snap [expr {$cap_top - $plate_y}]]
     box values 0 0 0 0
     getcell $name child 0 0 parent ${cx}um ${cy}um
     identify $name
+    set cap_right [expr {$cx + $plate_x}]
 
-    # Bottom plate strap on metal5
-    set strap [expr {[r strap_w] / 2.0}]
-    set bottom_y [snap [expr {$cy - $l / 4.0}]]
-    set bottom_net [dict get $spec bottom]
-    set tx [dict get $trunk_x $bottom_net]
-    rect metal5 [expr {$tx - 0.3}] [expr {$bottom_y - $strap}] [expr {$cx - $plate_half_x + 1.0}] [expr {$bottom_y + $strap}]
-    via via4 $tx $bottom_y
-    reach $bottom_net $bottom_y
+    # Bottom plate: a metal5 strap from the plate's left edge to its trunk
+    set net [dict get $spec bottom]
+    set level [snap [expr {$cy - $l / 4.0}]]
+    set tx [dict get $trunk_x $net]
+    rect metal5 [expr {$tx - 0.3}] [expr {$level - $strap}] [expr {$cx - $plate_x + 1.0}] [expr {$level + $strap}]
+    via via4 $tx $level
+    reach $net $level
 
-    # Top plate through TopMetal1 and TopVia1 to a metal5 strap
-    set top_y [snap [expr {$cy + $l / 4.0}]]
-    set top_net [dict get $spec top]
-    set via_x [expr {$cx - $plate_half_x - 2.0}]
-    rect metal6 [expr {$via_x - 0.82}] [expr {$top_y - 0.82}] [expr {$cx - $w / 2.0 + 1.5}] [expr {$top_y + 0.82}]
-    via via5 $via_x $top_y 0.62
-    set tx [dict get $trunk_x $top_net]
-    rect metal5 [expr {$tx - 0.3}] [expr {$top_y - $strap}] [expr {$via_x + 0.5}] [expr {$top_y + $strap}]
-    rect metal5 [expr {$via_x - 0.5}] [expr {$top_y - 0.5}] [expr {$via_x + 0.5}] [expr {$top_y + 0.5}]
-    via via4 $tx $top_y
-    reach $top_net $top_y
+    # Top plate: TopMetal1 out past the plate, TopVia1, then a metal5 strap
+    set net [dict get $spec top]
+    set level [snap [expr {$cy + $l / 4.0}]]
+    set via_x [expr {$cx - $plate_x - 2.0}]
+    rect metal6 [expr {$via_x - 0.82}] [expr {$level - 0.82}] [expr {$cx - $w / 2.0 + 1.5}] [expr {$level + 0.82}]
+    via via5 $via_x $level 0.62
+    rect metal5 [expr {$via_x - 0.5}] [expr {$level - 0.5}] [expr {$via_x + 0.5}] [expr {$level + 0.5}]
+    set tx [dict get $trunk_x $net]
+    rect metal5 [expr {$tx - 0.3}] [expr {$level - $strap}] [expr {$via_x + 0.5}] [expr {$level + $strap}]
+    via via4 $tx $level
+    reach $net $level
 
-    set cap_top [expr {$cy - $plate_half_y - [r cap_gap]}]
-    set cap_right [expr {$cx + $plate_half_x}]
+    set cap_top [expr {$cy - $plate_y - [r cap_gap]}]
+}
+set cap_low [expr {$cap_top + [r cap_gap]}]
+
+# ----------------------------------------------------------------
+# Right column and bottom band
+# ----------------------------------------------------------------
+
+set right_x [expr {$channel_end + [r cap_offset]}]
+set right_rows [concat \
+    [rows_of load1 [interdigitated_row load1a load1b] N1 nmos_right [r column_max]] \
+    [rows_of casdiode [single_row casdiode] VCAS nmos_right [r column_max]]]
+set right_bottom [stack $right_rows $right_x [expr {$cap_low - 1.0}]]
+
+set band_top [expr {min($left_low - 2.0 * [r well_space], $right_bottom - 1.0)}]
+set band_rows [rows_of load2 [interdigitated_row load2a load2b] OUTP nmos_band [r band_max]]
+set band_bottom [stack $band_rows 0.0 $band_top]
+
+# ----------------------------------------------------------------
+# Buses to the trunks, and the n-well ring taps
+# ----------------------------------------------------------------
+
+# Rows beyond the channel cross it in metal5, so that their buses never meet
+# those of the left column, which run at the same levels in metal3.
+set bus_half [expr {[r bus_w] / 2.0}]
+set hop_x [expr {$channel_end + 1.0}]
+set right_names [dict get $blocks nmos_right]
+dict for {name row} $placed {
+    foreach line [dict get $row lines] {
+        lassign $line net level
+        set tx [dict get $trunk_x $net]
+        if {$name in $right_names} {
+            rect metal3 [expr {$hop_x - 0.3}] [expr {$level - $bus_half}] [dict get $row right] [expr {$level + $bus_half}]
+            via via3 $hop_x $level
+            rect metal4 [expr {$hop_x - 0.3}] [expr {$level - 0.15}] [expr {$hop_x + 0.3}] [expr {$level + 0.15}]
+            via via4 $hop_x $level
+            rect metal5 [expr {$tx - 0.3}] [expr {$level - $bus_half}] [expr {$hop_x + 0.3}] [expr {$level + $bus_half}]
+            via via4 $tx $level
+        } else {
+            set from [expr {min([dict get $row left], $tx - 0.3)}]
+            set to [expr {max([dict get $row right], $tx + 0.3)}]
+            rect metal3 $from [expr {$level - $bus_half}] $to [expr {$level + $bus_half}]
+            via via3 $tx $level
+        }
+        reach $net $level
+    }
+}
+
+dict for {block box} $well_rings {
+    lassign $box rx1 ry1 rx2 ry2
+    foreach name [dict get $blocks $block] {
+        foreach line [dict get [dict get $placed $name] lines] {
+            lassign $line net level
+            if {$net eq "VDD"} {ring_tap $rx2 $level}
+        }
+    }
 }
 
 # ----------------------------------------------------------------
-# Trunks and the substrate ring
+# Substrate ring, tie strips and trunks
 # ----------------------------------------------------------------
 
 set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
 dict for {name row} $placed {
     set x1 [expr {min($x1, [dict get $row left])}]
+    set x2 [expr {max($x2, [dict get $row right])}]
     set y1 [expr {min($y1, [dict get $row bottom])}]
     set y2 [expr {max($y2, [dict get $row top])}]
 }
-set y1 [expr {min($y1, $cap_top)}]
-set x2 [expr {max($cap_right, $channel_end)}]
-set margin [expr {[r ring_margin] + [r ring_w] + [r well_margin] + 1.6}]
+set x2 [expr {max($x2, $cap_right, $channel_end)}]
+set margin [expr {[r ring_margin] + [r ring_w] + [r well_margin]}]
 set sx1 [expr {$x1 - $margin}]
 set sy1 [expr {$y1 - $margin}]
 set sx2 [expr {$x2 + $margin}]
 set sy2 [expr {$y2 + $margin}]
+
+# Keep the ring's tap diffusion clear of every n-well
+set clear [expr {[r well_space] + [r ring_w] / 2.0}]
+foreach well $wells {
+    lassign $well wx1 wy1 wx2 wy2
+    set sx1 [expr {min($sx1, $wx1 - $clear)}]
+    set sy1 [expr {min($sy1, $wy1 - $clear)}]
+    set sx2 [expr {max($sx2, $wx2 + $clear)}]
+    set sy2 [expr {max($sy2, $wy2 + $clear)}]
+}
 ring hvpsd hvpsc $sx1 $sy1 $sx2 $sy2
 
-# Substrate tie strips along the NMOS rows, joined to the ring on the left
+# Substrate tie strips along the NMOS rows, joined to the nearer side of the ring
 proc strip {x1 x2 y} {
     set half [expr {[r ring_w] / 2.0}]
     set chalf [expr {[r ring_contact] / 2.0}]
     set mhalf [expr {[r ring_metal] / 2.0}]
     rect hvpsd $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     rect metal1 $x1 [expr {$y - $mhalf}] $x2 [expr {$y + $mhalf}]
-    rect hvpsc [expr {$x1 + $chalf}] [expr {$y - $chalf}] [expr {$x2 - $half}] [expr {$y + $chalf}]
+    rect hvpsc [expr {$x1 + $half}] [expr {$y - $chalf}] [expr {$x2 - $half}] [expr {$y + $chalf}]
 }
-set first_nmos 1
-foreach name [dict get $blocks nmos] {
-    set row [dict get $placed $name]
-    set end [expr {[dict get $row right] + 1.0}]
-    if {$first_nmos} {
-        strip $sx1 $end [expr {[dict get $row top] + 1.0}]
-        set first_nmos 0
+foreach {block side} {nmos_right right nmos_band left} {
+    set first 1
+    foreach name [dict get $blocks $block] {
+        set row [dict get $placed $name]
+        if {$side eq "left"} {
+            set from $sx1
+            set to [expr {[dict get $row right] + 1.0}]
+        } else {
+            set from [expr {[dict get $row left] - 1.0}]
+            set to $sx2
+        }
+        if {$first} {
+            strip $from $to [expr {[dict get $row top] + [r strip_gap]}]
+            set first 0
+        }
+        strip $from $to [expr {[dict get $row bottom] - [r strip_gap]}]
     }
-    strip $sx1 $end [expr {[dict get $row bottom] - 1.0}]
 }
 
-# VSS runs down to the substrate ring
-reach VSS [expr {$sy1}]
+# Trunks over the whole reach of their nets, VSS down to the ring
+reach VSS $sy1
 set trunk_half [expr {[r trunk_w] / 2.0}]
 dict for {net tx} $trunk_x {
     if {![dict exists $reach $net]} {

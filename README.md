@@ -1,0 +1,48 @@
+# boxsizer
+
+boxsizer sizes analog blocks on IHP SG13G2 for the smallest area that meets a specification, and carries each sizing through an xschem schematic, a Magic layout, extraction and sign-off. It uses the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim of the kit.
+
+The first block is pcf_ota, a fully differential two-stage amplifier with positive capacitive feedback compensation after "High gain two-stage amplifier with positive capacitive feedback compensation" (section 2.2). Its sizes come from one file, designs/pcf_ota/sizing.toml. At present this file holds a first sizing that was calculated by hand (see doc/pcf_ota_first_sizing.md). The optimiser that will write it comes later. The second block, the class-AB buffer classab_buffer, is not built yet.
+
+## Set-up and use
+
+On a fresh machine of this kind, two commands do all set-up. The first builds pcf_ota from its sizing file and signs it off, and the second runs the tests:
+
+```
+make signoff
+make test
+```
+
+Both install the Python package (`pip install -e ".[test]"`) on first use. CI runs both through `bash .ci/run`, in a HOME of its own.
+
+The flow needs these tools on PATH, as the machine provides them: ngspice 45, xschem, Magic, Netgen, KLayout and `signoff`, with the kit in `$PDK_ROOT/ihp-sg13g2`.
+
+`signoff` is the project's sign-off command. It runs DRC, LVS and RC extraction on the layout, simulates every bench on the extracted netlist at every corner, compares the project with the locked specification, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
+
+## Flow
+
+| command | writes |
+|---|---|
+| `make schematic` | build/pcf_ota/pcf_ota.sch, from the sizing file by `boxsizer schematic` |
+| `make netlist` | build/pcf_ota/pcf_ota.spice, the subcircuit that xschem writes with the kit's xschemrc |
+| `make layout` | build/pcf_ota/pcf_ota.gds and pcf_ota.lef, drawn by designs/pcf_ota/layout.tcl in Magic from the parameters that `boxsizer layout-tcl` writes |
+| `make views` | renews the committed schematic and LEF in designs/pcf_ota after a change of sizing |
+| `make signoff` | `signoff run signoff/pcf_ota.toml` |
+
+The committed schematic and LEF must equal the ones built from the sizing file, and signoff checks that they do. After you change the sizing, run `make views` and commit the result.
+
+## Specification
+
+The specification is signoff/pcf_ota.limits.toml, a copy of the locked file, which signoff/pcf_ota.toml includes. Its corners, binding rows and stretch rows are read there. signoff/pcf_ota.toml adds six corner crossings (slow and cold, fast and hot at 3.0 V, slow transistors with bcs capacitors, fast transistors with wcs capacitors, and each skewed corner at the other temperature), at which every row without a corner list of its own must hold as well.
+
+## Repository
+
+| path | holds |
+|---|---|
+| boxsizer/ | the Python package and the `boxsizer` command |
+| designs/pcf_ota/ | sizing file, generated schematic, symbol, layout script and LEF |
+| benches/pcf_ota/ | ngspice benches that signoff runs |
+| benches/devices/ | operating-point decks behind the hand sizing |
+| signoff/ | configuration, locked limits and the pending list |
+| tests/ | unit tests, test cases written here (tests/cases) and fault patches (tests/faults) |
+| doc/ | design notes and the design review table |
