@@ -6,9 +6,10 @@ The plan in *boxsizer architecture* was examined before any design work, and
 a concrete failing case. Rows 8 and 9 come from a second reading of the plan,
 which was made by reading only, with nothing simulated. For every finding the
 table below gives the fix that the plan takes and the test or sign-off row
-that is meant to cover it. A test named here is not claimed to pass. Where the
-part is not built yet, the table names the pending row that stands for it, and
-you will see that row in the pending list that CI prints until the part passes.
+that covers it. The tests named here run in ``make test``, and the runs in
+``signoff run signoff/pcf_ota.toml``, both in CI. Where the part is not built
+yet, the table names the pending row that stands for it, and you will see that
+row in the pending list that CI prints until the part passes.
 Figures in the failing cases are quoted from those two sources and were not
 rerun for this table. Equation and table numbers refer to *High gain two-stage
 amplifier with positive capacitive feedback compensation*.
@@ -31,8 +32,10 @@ amplifier with positive capacitive feedback compensation*.
        with the wrong sign. An amplifier just past the sign change of R1 would
        then pass dc_gain.
      - The ac and mc benches sign gain_db by the real part of the gain at the
-       reading frequency, so an inverted stage reads negative. The planted
-       fault sizes M3b just past the sign change of R1 at every corner.
+       reading frequency, so an inverted stage reads negative. The ac bench
+       counts the margin of an inverted stage from zero, so it reads negative
+       too. The planted fault sizes M3b just past the sign change of R1 at
+       every corner.
      - The ac bench is tested on a macromodel with negative first-stage gain
        in ``tests/test_ac_bench.py`` (``test_negative_first_stage_reads_negative``).
        The planted M3b fault is not built yet and stands as
@@ -142,5 +145,8 @@ amplifier with positive capacitive feedback compensation*.
        the optimiser's corners and the design is mended. It never becomes a
        new pending row, because only rows whose reason starts with 'tool:'
        may be added to the pending list.
-     - Not built. The rule goes with the crossings, which are pending under
-       boxsizer:crossings.
+     - signoff/pcf_ota.toml adds the six crossings as corners, so every
+       signoff run holds the ac bench at all five loads and the op bench to
+       them, for whatever sizing is current. The mc bench is not built, so its
+       rows at the crossings and the buffer's crossings are pending under
+       pcf_ota:spec and boxsizer:crossings.

@@ -21,7 +21,7 @@ PDK=ihp-sg13g2 ngspice -b op_points.sp
 | ac tt | `PDK=ihp-sg13g2 ngspice -b amp_ac_tt.sp` | saturation margins, signed DC gain, GBW and phase margin at 5, 10, 20, 30 and 50 pF |
 | ac ss_hot, ac ff_cold, ac sf_hot, ac fs_cold | `PDK=ihp-sg13g2 ngspice -b amp_ac_ss_hot.sp` and so on | the same at the other corners of the specification |
 
-The amplifier decks use pcf_ota_hand.sp, a hand-written netlist of the sizing with one instance per device and ng equal to the fingers of its group. Keep it in step with sizing.toml until the xschem netlist exists. The hand estimate of the transfer function (16) was evaluated at each load with a few lines of Python that are not part of the tool.
+The amplifier decks include build/pcf_ota/pcf_ota.spice, the schematic netlist that `make netlist` writes from the sizing file, so run `make netlist` first. The hand estimate of the transfer function (16) was evaluated at each load with a few lines of Python that are not part of the tool.
 
 ## Targets
 
@@ -41,9 +41,9 @@ The limits are those of the locked specification. The sizing aims at the tt colu
 
 ## Branch currents
 
-The 10 uA reference flows in MB1, and every bias current is a whole number of copies of MB1's unit cell (one 4 um finger, L = 1 um).
+The 10 uA reference flows in MB1, and every bias current is a whole number of fingers of MB1's size (4 um, L = 1 um).
 
-| branch | devices | units | current |
+| branch | devices | fingers | current |
 |---|---|---|---|
 | reference | MB1 | 1 | 10 uA |
 | first-stage tail | Mt1 | 25 | 250 uA |
@@ -87,7 +87,7 @@ For each group you pick gm/ID, read ID/W at that gm/ID from the run curves, and 
 
 The reasons for each gm/ID are as follows. The pair runs in moderate inversion for gm1 = 1.54 mS, which sets the gain and GBW. The first-stage loads set N1. The driver's gm/ID of 6.2 gives gm5 = 248 uS with a VDSAT that TAIL2 can afford. The cascode and MB3 run near weak inversion for low gate-source voltages. The second-stage loads are in strong inversion for the mismatch reason given below. The mirror's VDSAT of 0.28 V leaves Mt2 0.35 V of margin at ss_hot (3.0 V).
 
-Every finger is between 2 and 10 um wide. The pair has four units a device for its 2 x 2 common centroid, the loads, driver and cascode have two, and Mt1, Mt2 and MB2 are 25, 8 and 1 copies of MB1's single-finger cell.
+Every finger is between 2 and 10 um wide. The pair has four units a device for its 2 x 2 common centroid, the loads, driver and cascode have two, and Mt1, Mt2 and MB2 have 25, 8 and 1 fingers of MB1's size, drawn as 5, 2 and 1 units.
 
 ## Load ratios
 
@@ -200,8 +200,24 @@ The corners move the node voltages by up to 0.2 V but leave the small-signal fig
 
 At ss_hot the outputs rise to 1.325 V and N3 falls to 1.794 V, so M7 loses most of its margin while M5 gains a little. At sf_hot M7 is the tightest device, at 0.193 V. If the extracted layout shifts the output common mode upward, check M7 at the hot corners first.
 
-Two modelling hazards showed up in these runs. If you draw the pair as one 280 um finger (ng = 1 on XM1 and XM2 in pcf_ota_hand.sp), its gate resistance rises from 16 Ohm to 1.6 kOhm, and the phase margin at 5 pF reads 49.1 degrees instead of 62.5 in the run ac tt and 45.3 instead of 61.0 in the run ac ff_cold. With Rint at 1e12 Ohm in amp_bench.sp, which gives the servo a DC loop gain of 1e6, the operating point at tt and at ss_hot converged to false latched states that drew 2.6 mA and 1.1 mA. The benches therefore use 1e9 Ohm. Monte Carlo and noise were tried only with scratch decks outside the repository, so their figures are not given here. CMRR, PSRR and transient runs were not made. All of them are left to the sign-off benches.
+Two modelling hazards showed up in these runs. If you draw the pair as one 280 um finger (ng = 1 on XM1 and XM2 of the netlist), its gate resistance rises from 16 Ohm to 1.6 kOhm, and the phase margin at 5 pF reads 49.1 degrees instead of 62.5 in the run ac tt and 45.3 instead of 61.0 in the run ac ff_cold. With Rint at 1e12 Ohm in amp_bench.sp, which gives the servo a DC loop gain of 1e6, the operating point at tt and at ss_hot converged to false latched states that drew 2.6 mA and 1.1 mA. The benches therefore use 1e9 Ohm. Monte Carlo and noise were tried only with scratch decks outside the repository, so their figures are not given here. CMRR, PSRR and transient runs were not made. All of them are left to the sign-off benches.
 
 ## Measured on the extracted layout
 
-to be filled in from signoff run
+The figures below come from `signoff run signoff/pcf_ota.toml` in `bash .ci/run` on a clean clone, which simulates the benches ac and op on the netlist that signoff extracts from the layout with "rc" parasitics (its report build/signoff/pcf_ota/spec/values.csv). The first five corners are those of the specification, the other six are the crossings that signoff/pcf_ota.toml adds. Every binding row that these benches read is met at every corner. The Monte Carlo rows have no bench yet and stay on the pending list.
+
+| corner | DC gain (dB) | GBW at 5 pF (MHz) | PM at 5 pF (deg) | PM at 50 pF (deg) | least PM (deg) | GBW at 50 pF (MHz) | supply current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 76.08 | 37.30 | 59.5 | 71.2 | 58.8 at 10pF | 8.55 | 349.6 |
+| ss_hot | 76.27 | 30.66 | 60.3 | 70.3 | 59.0 at 10pF | 7.06 | 348.6 |
+| ff_cold | 75.93 | 43.16 | 58.0 | 71.1 | 57.8 at 10pF | 10.00 | 350.5 |
+| sf_hot | 76.30 | 32.14 | 58.5 | 70.3 | 57.8 at 10pF | 7.47 | 349.4 |
+| fs_cold | 75.70 | 41.19 | 59.8 | 71.0 | 59.0 at 10pF | 9.47 | 349.9 |
+| ss_cold | 76.86 | 40.77 | 59.9 | 68.6 | 58.2 at 10pF | 9.58 | 347.8 |
+| ff_hot | 75.47 | 32.69 | 57.9 | 72.0 | 57.9 at 5pF | 7.48 | 349.7 |
+| ss_hot_bcs | 76.27 | 31.55 | 57.8 | 71.5 | 57.7 at 10pF | 7.23 | 348.6 |
+| ff_cold_wcs | 75.93 | 41.99 | 60.5 | 69.9 | 59.1 at 10pF | 9.76 | 350.5 |
+| sf_cold | 77.13 | 42.71 | 58.1 | 68.5 | 56.9 at 10pF | 10.16 | 348.6 |
+| fs_hot | 75.38 | 31.31 | 60.0 | 72.3 | 59.6 at 10pF | 7.07 | 350.6 |
+
+The bounding box of the layout, guard ring included, is 10474 um2 in the same run (the limit is 12000 um2). Against the schematic at tt (run ac tt), the extracted netlist reads 4.1 MHz less GBW at 5 pF (37.3 against 41.4 MHz), 3.0 degrees less margin at 5 pF (59.5 against 62.5 degrees) and 0.9 dB more gain (76.1 against 75.2 dB). The parasitics behind each difference were not traced.
