@@ -1,7 +1,9 @@
 # boxsizer build
 
 PYTHON ?= python3
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder of the process kits)
+endif
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 

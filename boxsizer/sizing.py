@@ -87,8 +87,11 @@ class Sizing:
         return [name for group in self.groups.values() for name in group.devices]
 
 
-def kit_root(kit):
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+def kit_root(kit, path="<sizing>"):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError(path, "kit", "PDK_ROOT is not set, so no kit can be found")
+    return Path(root) / kit
 
 
 def _number(table, key, path, prefix, positive=True):
@@ -142,8 +145,9 @@ def parse(data, path="<sizing>"):
         if not isinstance(data.get(key), str) or not data[key]:
             raise SizingError(path, key, "missing or not a string")
     kit = data["kit"]
-    if not kit_root(kit).is_dir():
-        raise SizingError(path, "kit", f"{kit!r} is not installed under PDK_ROOT ({kit_root(kit).parent})")
+    root = kit_root(kit, path)
+    if not root.is_dir():
+        raise SizingError(path, "kit", f"{kit!r} is not installed under PDK_ROOT ({root.parent})")
 
     bias = _table(data, "bias", path)
     currents_table = _table(data, "currents", path)

@@ -145,3 +145,9 @@ def test_layout_command_refuses_bad_input(tmp_path):
     assert done.returncode == 2
     assert "group.pair.l_um" in done.stderr
     assert not output.exists()
+
+
+def test_kit_needs_pdk_root(data, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    error = refused(data, "kit")
+    assert "PDK_ROOT" in str(error)

@@ -488,7 +488,7 @@ set left_rows [concat \
     [rows_of driver [interdigitated_row driver ""] N1 pmos_second $column] \
     [rows_of cascode [interdigitated_row cascode ""] VCAS pmos_second $column]]
 set well_edge [expr {[r ring_margin] + [r ring_w] / 2.0 + [r well_margin]}]
-set left_bottom [stack $left_rows 0.0 [expr {-$well_edge}]]
+stack $left_rows 0.0 [expr {-$well_edge}]
 
 # A closed tap ring with contacts and metal1
 proc ring {diffusion contact x1 y1 x2 y2} {
@@ -613,7 +613,7 @@ set right_bottom [stack $right_rows $right_x [expr {$cap_low - 1.0}]]
 
 set band_top [expr {min($left_low - 2.0 * [r well_space], $right_bottom - 1.0)}]
 set band_rows [rows_of load2 [interdigitated_row load2a load2b] OUTP nmos_band [r band_max]]
-set band_bottom [stack $band_rows 0.0 $band_top]
+stack $band_rows 0.0 $band_top
 
 # ----------------------------------------------------------------
 # Buses to the trunks, and the n-well ring taps
