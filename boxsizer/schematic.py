@@ -3,10 +3,8 @@
 from pathlib import Path
 
 from . import topology
-from .sizing import SizingError
+from .sizing import CELL
 
-CELL = "pcf_ota"
-KIT = "ihp-sg13g2"
 XSCHEM_HEADER = "xschem version=3.4.7 file_version=1.3"
 CAPACITOR_MODEL = "cap_cmim"
 
@@ -151,11 +149,6 @@ def source_name(path):
 
 def render(sizing, source):
     """Return the text of the xschem schematic for a loaded Sizing."""
-    if sizing.cell != CELL:
-        raise SizingError(sizing.path, "cell", f"{sizing.cell!r} has no topology, the schematic writer knows {CELL!r} only")
-    if sizing.kit != KIT:
-        raise SizingError(sizing.path, "kit", f"{sizing.kit!r} has no symbols for {CELL}, which is drawn with the {KIT} symbols")
-
     # Place ports, transistors and capacitors
     drawing = Drawing()
     _ports(drawing)

@@ -9,6 +9,8 @@ from pathlib import Path
 # Shortest drawn channel of the kit's thick-oxide devices, in um
 MIN_LENGTH_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
 MIN_FINGER_WIDTH_UM = 0.15
+KIT = "ihp-sg13g2"
+CELL = "pcf_ota"
 
 # Device groups of pcf_ota and the instances each one sizes
 PCF_OTA_GROUPS = {
@@ -148,6 +150,10 @@ def parse(data, path="<sizing>"):
     root = kit_root(kit, path)
     if not root.is_dir():
         raise SizingError(path, "kit", f"{kit!r} is not installed under PDK_ROOT ({root.parent})")
+    if kit != KIT:
+        raise SizingError(path, "kit", f"{kit!r} has no devices for {CELL}, which is sized on {KIT} only")
+    if data["cell"] != CELL:
+        raise SizingError(path, "cell", f"{data['cell']!r} has no topology; the tool knows {CELL!r} only")
 
     bias = _table(data, "bias", path)
     currents_table = _table(data, "currents", path)

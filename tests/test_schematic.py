@@ -273,12 +273,12 @@ def test_kit_not_on_this_machine(tmp_path):
     check_refused(tmp_path, path, "kit: 'nokit'")
 
 
-def test_kit_without_the_symbols(tmp_path):
-    # Give a made-up kit a folder, so that only the schematic writer can refuse it
+def test_kit_without_the_devices(tmp_path):
+    # Give a made-up kit a folder, so that only the kit check of the sizing file can refuse it
     pdk_root = tmp_path / "pdk"
     (pdk_root / "nokit").mkdir(parents=True)
     path = write_sizing(tmp_path, set_value([], "kit", "nokit"))
-    check_refused(tmp_path, path, "kit: 'nokit' has no symbols", pdk_root=pdk_root)
+    check_refused(tmp_path, path, "kit: 'nokit' has no devices", pdk_root=pdk_root)
 
 
 def test_cell_without_topology(tmp_path):
