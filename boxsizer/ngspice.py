@@ -6,7 +6,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from .sizing import KIT
+
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
 

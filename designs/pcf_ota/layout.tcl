@@ -252,16 +252,20 @@ proc single_row {group} {
     return $slots
 }
 
+# Draw the unit cell of a slot, its gate pads on the side of its gate bus
+proc slot_unit {item top_net} {
+    set spec [dict get $::groups [dict get $item group]]
+    set nf [expr {[dict get $item dummy] ? 1 : [dict get $spec nf]}]
+    set side [expr {[dict get $item g] eq $top_net || [dict get $item dummy] ? "top" : "bottom"}]
+    return [make_unit [dict get $item cell] [dict get $spec model] [dict get $spec w] \
+        [dict get $spec l] $nf $side [dict get $item dummy]]
+}
+
 # Draw the unit cells of a row and return its width
 proc row_width {slots top_net} {
-    global groups
     set width 0.0
     foreach item $slots {
-        set spec [dict get $groups [dict get $item group]]
-        set nf [expr {[dict get $item dummy] ? 1 : [dict get $spec nf]}]
-        set side [expr {[dict get $item g] eq $top_net || [dict get $item dummy] ? "top" : "bottom"}]
-        set geometry [make_unit [dict get $item cell] [dict get $spec model] [dict get $spec w] \
-            [dict get $spec l] $nf $side [dict get $item dummy]]
+        set geometry [slot_unit $item $top_net]
         lassign [dict get $geometry bbox] bx1 by1 bx2 by2
         set width [expr {$width + $bx2 - $bx1 + [r unit_gap]}]
     }
@@ -303,10 +307,7 @@ proc place_row {name slots x y top_net} {
         set model [dict get $spec model]
         set widest [expr {max($widest, $w)}]
         set narrowest [expr {min($narrowest, $w)}]
-        set nf [expr {[dict get $item dummy] ? 1 : [dict get $spec nf]}]
-        set side [expr {[dict get $item g] eq $top_net || [dict get $item dummy] ? "top" : "bottom"}]
-        set geometry [make_unit [dict get $item cell] $model $w \
-            [dict get $spec l] $nf $side [dict get $item dummy]]
+        set geometry [slot_unit $item $top_net]
         lassign [dict get $geometry bbox] bx1 by1 bx2 by2
         set origin [snap [expr {$cursor - $bx1}]]
         dict set item x $origin
