@@ -14,9 +14,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 SOURCES := $(wildcard boxsizer/*.py)
 
-.PHONY: all install schematic views netlist layout signoff test clean
+.PHONY: all install tables tables-check schematic views netlist layout signoff test clean
 
-all: netlist layout
+all: tables netlist layout
 
 # Python packages of the project, installed once
 install: build/.installed
@@ -25,6 +25,16 @@ build/.installed: pyproject.toml
 	mkdir -p build
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
+
+# Device tables of every corner of the specification
+tables: build/tables/index.toml
+
+build/tables/index.toml: boxsizer/tables.py boxsizer/ngspice.py signoff/pcf_ota.limits.toml build/.installed
+	$(PYTHON) -m boxsizer.cli tables signoff/pcf_ota.limits.toml -o build/tables
+
+# Tables against a direct operating point at every corner; make test checks tt only
+tables-check: build/tables/index.toml
+	BOXSIZER_ALL_CORNERS=1 $(PYTHON) -m pytest -q -s tests/test_tables_agree.py
 
 # Schematic from the sizing file, written into the build beside a copy of the
 # symbol, so that signoff can compare it with the committed view
@@ -75,8 +85,8 @@ $(BUILD)/pcf_ota.gds: $(BUILD)/sizing.tcl $(DESIGN)/layout.tcl
 signoff: netlist layout
 	signoff run signoff/pcf_ota.toml
 
-test: build/.installed
+test: build/.installed build/tables/index.toml
 	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build/pcf_ota build/signoff
+	rm -rf build/pcf_ota build/signoff build/tables

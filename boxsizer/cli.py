@@ -4,9 +4,10 @@ import argparse
 import os
 import sys
 import tempfile
+import time
 from pathlib import Path
 
-from . import layout, schematic, sizing
+from . import layout, ngspice, schematic, sizing, tables
 
 
 def write_atomically(path, text):
@@ -38,6 +39,20 @@ def run_layout_tcl(arguments):
     print(f"boxsizer: wrote {arguments.output}")
 
 
+def run_tables(arguments):
+    started = time.monotonic()
+    if arguments.slice:
+        corners = [c for c in tables.read_corners(arguments.limits) if c.name in tables.SLICE_CORNERS]
+        output = arguments.output or Path("tests/cases/tables")
+        command = f"boxsizer tables --slice -o {output}"
+        tables.build(corners, output, tables.SLICE_GRID, command, arguments.jobs)
+    else:
+        corners = tables.read_corners(arguments.limits)
+        output = arguments.output or Path("build/tables")
+        tables.build(corners, output, tables.Grid(), "boxsizer tables", arguments.jobs)
+    print(f"boxsizer: wrote {output}/index.toml in {time.monotonic() - started:.0f} s")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="boxsizer", description="Size analog blocks on IHP SG13G2 and write their views.")
     commands = top.add_subparsers(dest="command", metavar="command", required=True)
@@ -53,6 +68,15 @@ def parser():
     command.add_argument("sizing", help="sizing file, for example designs/pcf_ota/sizing.toml")
     command.add_argument("-o", "--output", type=Path, required=True, help="Tcl file to write")
     command.set_defaults(run=run_layout_tcl)
+
+    # tables
+    command = commands.add_parser("tables", help="build the device tables of every corner of a specification")
+    command.add_argument("limits", nargs="?", default="signoff/pcf_ota.limits.toml",
+                         help="specification or signoff configuration whose corners to build (default: %(default)s)")
+    command.add_argument("-o", "--output", type=Path, help="folder to write (default: build/tables, or tests/cases/tables with --slice)")
+    command.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default and most: the cores this process may use)")
+    command.add_argument("--slice", action="store_true", help="write the small slice of the unit tests, at tt on a coarse grid")
+    command.set_defaults(run=run_tables)
     return top
 
 
@@ -60,7 +84,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except sizing.SizingError as error:
+    except (sizing.SizingError, tables.TableError, ngspice.NgspiceError) as error:
         print(f"boxsizer: {error}", file=sys.stderr)
         return 2
     except OSError as error:

@@ -127,3 +127,55 @@ def test_kit_not_found(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(ngspice.NgspiceError, match=r"divider\.sp: the kit has no "):
         ngspice.run(divider(), ["half_v"], "divider.sp")
+
+
+# Parallel runs and run folders
+
+def test_runs_side_by_side_keep_their_order():
+    print("running three dividers side by side")
+    jobs = [(divider(f"let half_v = v(half)*{k}", "print half_v"), ["half_v"], f"d{k}.sp") for k in (1, 2, 3)]
+    figures = ngspice.run_all(jobs)
+    assert [f["half_v"] for f in figures] == [pytest.approx(1.0), pytest.approx(2.0), pytest.approx(3.0)]
+
+
+def test_runs_never_outnumber_the_cores(monkeypatch):
+    import threading
+    import time
+    running, peak = [0], [0]
+    lock = threading.Lock()
+
+    def fake_run(text, figures, deck):
+        with lock:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return {}
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    monkeypatch.setattr(ngspice, "cores", lambda: 2)
+    ngspice.run_all([("", [], f"{k}.sp") for k in range(8)], workers=16)
+    print(f"at most {peak[0]} runs at once on 2 cores")
+    assert peak[0] == 2
+
+
+def test_run_that_takes_too_long(tmp_path):
+    text = divider("shell sleep 5", "print v(half)")
+    with pytest.raises(ngspice.NgspiceError, match=r"slow\.sp: ngspice ran longer than 1 s"):
+        ngspice.batch(text, "slow.sp", tmp_path, timeout=1)
+
+
+def test_batch_passes_progress_and_measures(tmp_path):
+    lines = []
+    done = ngspice.batch(divider("echo progress: step 1 of 1", "print v(half)"), "steps.sp", tmp_path, progress=lines.append)
+    print(f"progress {lines}, {done.seconds:.2f} s, peak {done.peak_mb:.0f} MB")
+    assert lines == ["progress: step 1 of 1"]
+    assert done.peak_mb > 1 and done.seconds > 0
+    assert (tmp_path / "steps.sp").is_file() and (tmp_path / ".spiceinit").is_file()
+
+
+def test_missing_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.NgspiceError, match=r"lost\.sp: ngspice is not on PATH"):
+        ngspice.run(divider("print v(half)"), ["half_v"], "lost.sp")

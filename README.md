@@ -23,6 +23,8 @@ The flow needs these tools on PATH, as the machine provides them: ngspice 45, xs
 
 | command | writes |
 |---|---|
+| `make tables` | build/tables, the gm/ID, gds/ID and capacitance tables of both hv devices at every corner (see doc/tables.md) |
+| `make tables-check` | compares the tables with a direct ngspice operating point at every corner |
 | `make schematic` | build/pcf_ota/pcf_ota.sch, from the sizing file by `boxsizer schematic` |
 | `make netlist` | build/pcf_ota/pcf_ota.spice, the subcircuit that xschem writes with the kit's xschemrc |
 | `make layout` | build/pcf_ota/pcf_ota.gds and pcf_ota.lef, drawn by designs/pcf_ota/layout.tcl in Magic from the parameters that `boxsizer layout-tcl` writes |

@@ -1,0 +1,77 @@
+# Device tables
+
+The sizing tool reads the small-signal behaviour of sg13_hv_nmos and sg13_hv_pmos from tables, not from equations of a device model. `make tables` builds one table set for each process and temperature of the specification's corners into build/tables. The tables are never committed, and CI builds them from source on every run.
+
+## How a table set is made
+
+One ngspice process per corner loads the kit's models once (`.lib cornerMOShv.lib mos_<process>` at the corner's temperature) and holds one instance of each device at every length of the grid. Both devices are swept in the same DC analysis, because the PMOS terminals are driven by controlled sources at the negated NMOS voltages. The deck writes one binary raw file for each VSB, and `boxsizer tables` folds them into an array of shape (L, VSB, VDS, VGS) for each quantity.
+
+| axis | values |
+|---|---|
+| L | 0.45 (NMOS) or 0.4 (PMOS), 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.5, 8.0 and 10 um |
+| VGS | 0 to 3.6 V in 50 mV steps |
+| VDS | 0.1 to 3.6 V in 100 mV steps |
+| VSB | 0 to 2.7 V in 150 mV steps |
+| width | 10 um drawn as 2 fingers of 5 um |
+
+The quantities are the operating-point parameters of the PSP instance: ID, gm, gmb, gds, cgg, cgs, cgd, cdd, cdb, csb, the junction capacitances cjd and cjs, VTH, VDSAT, and the noise densities sid (thermal, A²/Hz) and sfl (flicker at 1 Hz, A²/Hz). Voltages, currents, conductances and thresholds are stored as magnitudes, so a PMOS reads like an NMOS. Capacitances keep the sign that PSP reports. VSB is the reverse bias of the body, so it is positive when the NMOS body lies below its source or the PMOS body above it.
+
+The sweep of VSB runs to 2.7 V because the PMOS devices of pcf_ota have their body at VDD. The input pair sits near 1.6 V of VSB at 3.6 V, and the cascode M7 can reach about 2 V.
+
+## Lookups
+
+`boxsizer.tables.Tables("build/tables")` reads the index that maps each corner name to its table set. `lookup(device, corner, l_um, vds, vsb, vgs=...)` or `lookup(..., gm_id=...)` returns a point whose quantities are given per um of width, with `gm_id`, `per_current("gds")`, `width_um(current)` and `scaled(w_um)` to reach a real device. VTH and VDSAT do not scale.
+
+A lookup interpolates with 4-point Lagrange stencils in log L, VSB, VDS and VGS. ID, gm, gmb, gds and the noise densities are interpolated in their logarithm, because they rise exponentially below threshold. A lookup by gm/ID solves for VGS on the falling branch above the gm/ID peak, which is the branch with the greatest VGS. A lookup outside the grid, or a gm/ID outside the range at that length and bias, raises `TableError` with the axis and its range. The tables never extrapolate.
+
+A 50 mV VGS step would do in strong inversion. The VSB step had to be 150 mV, because with 300 mV steps the PMOS at L = 0.6 um and VSG = 1.0 V, where VSB moves it from moderate into weak inversion, was 3.2 % low in gm between the nodes.
+
+## Build time and memory
+
+`/usr/bin/time -v taskset -c 0,1 make tables`, run on two cores of this machine, built the five table sets two at a time in 77.6 s of wall time. Each corner took one ngspice process.
+
+| table set | corners | ngspice time | ngspice peak memory |
+|---|---|---|---|
+| tt_27 | tt | 24.3 s | 276 MB |
+| ss_125 | ss_hot | 25.3 s | 276 MB |
+| ff_m40 | ff_cold | 26.3 s | 276 MB |
+| sf_125 | sf_hot | 26.3 s | 276 MB |
+| fs_m40 | fs_cold | 25.3 s | 286 MB |
+
+The times and memory are printed by `boxsizer tables` for each corner, and the memory is the peak resident size of the ngspice process. The Python process that folds the raw files peaked at 293 MB. Each table set takes 105 MB in build/tables.
+
+## Agreement with a direct operating point
+
+tests/test_tables_agree.py runs a direct ngspice operating point of each device at each corner, at a bias off the grid in every axis, and compares gm, gds and cgg with the lookup. The limit is 2 %. `make test` checks tt only, and `make tables-check` checks every corner. The figures below are from `make tables-check` on the tables of the run above.
+
+| corner | device | L (um) | VGS (V) | VDS (V) | VSB (V) | gm | gds | cgg |
+|---|---|---|---|---|---|---|---|---|
+| tt | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.02 % | +0.03 % | +0.01 % |
+| tt | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.05 % | +0.02 % | +0.02 % |
+| ss_hot | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.01 % | +0.00 % | +0.00 % |
+| ss_hot | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.02 % | -0.01 % | +0.00 % |
+| ff_cold | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.02 % | +0.03 % | +0.01 % |
+| ff_cold | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.05 % | +0.02 % | +0.02 % |
+| sf_hot | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.00 % | -0.00 % | +0.00 % |
+| sf_hot | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.01 % | -0.03 % | +0.00 % |
+| fs_cold | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.05 % | +0.06 % | +0.02 % |
+| fs_cold | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.29 % | +0.27 % | +0.01 % |
+
+While the grid was chosen, five more points at tt were compared in the same way, among them a PMOS at L = 3.3 um and VSB = 1.75 V in weak inversion. The worst of them was gds of that PMOS, 1.25 % high. These points are not part of the test.
+
+The check holds the same finger width as the tables. Linear scaling holds across finger counts, but not across finger widths, because of the narrow-width effects of the model. The same biases at tt, run once with other widths against the lookup at the same VGS, gave these errors:
+
+| device | W / fingers | finger width | gm | gds | cgg |
+|---|---|---|---|---|---|
+| sg13_hv_nmos | 20 um / 4 | 5 um | +0.0 % | +0.0 % | +0.0 % |
+| sg13_hv_nmos | 3.9 um / 1 | 3.9 um | -1.5 % | -2.9 % | +0.2 % |
+| sg13_hv_nmos | 2 um / 2 | 1 um | -30.1 % | -43.4 % | +3.0 % |
+| sg13_hv_pmos | 20 um / 4 | 5 um | +0.0 % | +0.0 % | +0.0 % |
+| sg13_hv_pmos | 3.9 um / 1 | 3.9 um | -0.6 % | -2.1 % | -0.1 % |
+| sg13_hv_pmos | 2 um / 2 | 1 um | -5.8 % | -23.1 % | -2.5 % |
+
+A sizing that is to be predicted from these tables must keep its finger widths near 5 um, or its predictions for narrow fingers can be off by tens of percent.
+
+## Test slice
+
+tests/cases/tables holds a slice at tt on a coarse grid (L of 0.45, 1 and 10 um, and 0.4 um for the PMOS, VGS in 200 mV steps, VDS from 0.1 to 3.4 V in 300 mV steps, VSB of 0 and 0.6 V). It is written by `boxsizer tables --slice`, the same generator, and its index says so. The unit tests in tests/test_tables.py use it for the grid edges, names that do not exist, missing and garbled files, and the gm/ID branch.
