@@ -16,7 +16,7 @@ from .sizing import KIT, MIN_LENGTH_UM
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 # Operating-point parameters of the PSP instance, in the order of the table
-QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdb", "csb", "cjd", "cjs",
+QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdb", "csb", "cjd", "cjs", "cgsol", "cgdol",
               "vth", "vdsat", "sid", "sfl")
 PSP_NAMES = {"id": "ids", "vdsat": "vdss"}
 
@@ -416,3 +416,105 @@ class Tables:
         return 0.5 * (lower + upper)
 
 
+
+
+# Lookups of many points at once
+
+def stencils(axis, values, name, points=4):
+    """Start indices and Lagrange weights of 4-node stencils for an array of values on axis."""
+    values = np.asarray(values, dtype=float)
+    low, high = float(axis[0]), float(axis[-1])
+    tolerance = 1e-9 * max(1.0, abs(high))
+    outside = ~np.isfinite(values) | (values < low - tolerance) | (values > high + tolerance)
+    if outside.any():
+        worst = values[outside].flat[0]
+        raise TableError(f"{name} = {worst:g} lies outside the table's range {low:g} to {high:g}")
+    size = min(points, len(axis))
+    position = np.searchsorted(axis, values, side="right") - 1
+    start = np.clip(position - (size // 2 - 1), 0, len(axis) - size)
+    nodes = np.asarray(axis, dtype=float)[start[..., None] + np.arange(size)]
+    weights = np.ones(values.shape + (size,))
+    for i in range(size):
+        for j in range(size):
+            if i != j:
+                weights[..., i] *= (values - nodes[..., j]) / (nodes[..., i] - nodes[..., j])
+    return start, weights
+
+
+class Device:
+    """One device at one corner, looked up for arrays of biases; quantities per um of width."""
+
+    def __init__(self, tables, device, corner):
+        if device not in DEVICES:
+            raise TableError(f"no tables for device '{device}'; the tables hold {', '.join(DEVICES)}")
+        table = tables.table(corner)
+        self.device, self.corner = device, corner
+        self.width = float(table["finger_width_um"]) * int(table["fingers"])
+        self.lengths = table[f"{device}/l_um"].astype(float)
+        self.log_lengths = np.log(self.lengths)
+        self.vsb, self.vds, self.vgs = (table[key].astype(float) for key in ("vsb", "vds", "vgs"))
+        self.data = {}
+        for quantity in QUANTITIES:
+            values = table[f"{device}/{quantity}"].astype(float)
+            if quantity in LOG_QUANTITIES:
+                values = np.log(np.maximum(values, TINY)) - math.log(self.width)
+            elif quantity not in BIAS_QUANTITIES:
+                values = values / self.width
+            self.data[quantity] = values
+
+    def log_lengths_of(self, l_um):
+        l_um = np.asarray(l_um, dtype=float)
+        bad = ~np.isfinite(l_um) | (l_um < self.lengths[0] * (1 - 1e-9)) | (l_um > self.lengths[-1] * (1 + 1e-9))
+        if bad.any():
+            raise TableError(f"L = {l_um[bad].flat[0]:g} um lies outside the table's range {self.lengths[0]:g} to {self.lengths[-1]:g} um")
+        return np.clip(np.log(l_um), self.log_lengths[0], self.log_lengths[-1])
+
+    def columns(self, l_um, vds, vsb, quantities):
+        """Each quantity over the VGS axis for arrays of L, VDS and VSB, shape (points, VGS)."""
+        l_um, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb)))
+        along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
+        along_b, b_weights = stencils(self.vsb, vsb, "VSB")
+        along_d, d_weights = stencils(self.vds, vds, "VDS")
+        offsets = np.arange(4)
+        li = (along_l[..., None] + offsets)[..., :, None, None]
+        bi = (along_b[..., None] + offsets)[..., None, :, None]
+        di = (along_d[..., None] + offsets)[..., None, None, :]
+        weights = l_weights[..., :, None, None] * b_weights[..., None, :, None] * d_weights[..., None, None, :]
+        return {q: np.einsum("...ijk,...ijkv->...v", weights, self.data[q][li, bi, di]) for q in quantities}
+
+    def at(self, l_um, vgs, vds, vsb, quantities=QUANTITIES):
+        """Quantities at arrays of L, VGS, VDS and VSB, per um of width (log quantities as values)."""
+        vgs = np.asarray(vgs, dtype=float)
+        columns = self.columns(l_um, vds, vsb, quantities)
+        along, weights = stencils(self.vgs, vgs, "VGS")
+        index = along[..., None] + np.arange(4)
+        result = {}
+        for quantity, column in columns.items():
+            value = np.sum(weights * np.take_along_axis(column, index.reshape(column.shape[:-1] + (4,)), axis=-1), axis=-1)
+            result[quantity] = np.exp(value) if quantity in LOG_QUANTITIES else value
+        return result
+
+    def vgs_for_current(self, l_um, id_per_um, vds, vsb):
+        """VGS at which the drain current per um of width is id_per_um, for arrays of biases."""
+        target = np.log(np.asarray(id_per_um, dtype=float))
+        column = self.columns(l_um, vds, vsb, ("id",))["id"]
+        target = np.broadcast_to(target, column.shape[:-1])
+        low, high = column[..., 0], column[..., -1]
+        bad = ~np.isfinite(target) | (target < low) | (target > high)
+        if bad.any():
+            index = np.argwhere(bad)[0]
+            raise TableError(f"ID = {math.exp(target[tuple(index)]):.3g} A/um lies outside the table's range "
+                             f"{math.exp(low[tuple(index)]):.3g} to {math.exp(high[tuple(index)]):.3g} A/um at this length and bias")
+
+        # The current rises with VGS; bracket the target between two nodes, then bisect the cubic
+        node = np.clip(np.sum(column < target[..., None], axis=-1) - 1, 0, len(self.vgs) - 2)
+        lower, upper = self.vgs[node], self.vgs[node + 1]
+        for _ in range(30):
+            middle = 0.5 * (lower + upper)
+            along, weights = stencils(self.vgs, middle, "VGS")
+            index = along[..., None] + np.arange(4)
+            value = np.sum(weights * np.take_along_axis(column, index, axis=-1), axis=-1)
+            below = value < target
+            lower = np.where(below, middle, lower)
+            upper = np.where(below, upper, middle)
+        return 0.5 * (lower + upper)

@@ -14,7 +14,9 @@ One ngspice process per corner loads the kit's models once (`.lib cornerMOShv.li
 | VSB | 0 to 2.7 V in 150 mV steps |
 | width | 10 um drawn as 2 fingers of 5 um |
 
-The quantities are the operating-point parameters of the PSP instance: ID, gm, gmb, gds, cgg, cgs, cgd, cdd, cdb, csb, the junction capacitances cjd and cjs, VTH, VDSAT, and the noise densities sid (thermal, A²/Hz) and sfl (flicker at 1 Hz, A²/Hz). Voltages, currents, conductances and thresholds are stored as magnitudes, so a PMOS reads like an NMOS. Capacitances keep the sign that PSP reports. VSB is the reverse bias of the body, so it is positive when the NMOS body lies below its source or the PMOS body above it.
+The quantities are the operating-point parameters of the PSP instance: ID, gm, gmb, gds, cgg, cgs, cgd, cdd, cdb, csb, the junction capacitances cjd and cjs, the overlap capacitances cgsol and cgdol, VTH, VDSAT, and the noise densities sid (thermal, A²/Hz) and sfl (flicker at 1 Hz, A²/Hz). Voltages, currents, conductances and thresholds are stored as magnitudes, so a PMOS reads like an NMOS. Capacitances keep the sign that PSP reports.
+
+Note that PSP reports the intrinsic capacitances without the overlaps and junctions. An AC run of an NMOS of 10/1 um at VGS = 1.0 V and VDS = 1.5 V at tt measured 35.45 fF into the gate, against cgg of 28.25 fF, and cgg + cgsol + cgdol is 34.91 fF. Into the drain it measured 4.60 fF, against cdd + cgdol + cjd of 4.49 fF. A node capacitance is therefore built from all three parts. VSB is the reverse bias of the body, so it is positive when the NMOS body lies below its source or the PMOS body above it.
 
 The sweep of VSB runs to 2.7 V because the PMOS devices of pcf_ota have their body at VDD. The input pair sits near 1.6 V of VSB at 3.6 V, and the cascode M7 can reach about 2 V.
 
