@@ -444,7 +444,15 @@ def stencils(axis, values, name, points=4):
 class Device:
     """One device at one corner, looked up for arrays of biases; quantities per um of width."""
 
-    def __init__(self, tables, device, corner):
+    def __new__(cls, tables, device, corner):
+        cache = tables.__dict__.setdefault("devices", {})
+        if (device, corner) not in cache:
+            instance = super().__new__(cls)
+            instance.setup(tables, device, corner)
+            cache[device, corner] = instance
+        return cache[device, corner]
+
+    def setup(self, tables, device, corner):
         if device not in DEVICES:
             raise TableError(f"no tables for device '{device}'; the tables hold {', '.join(DEVICES)}")
         table = tables.table(corner)
@@ -461,6 +469,8 @@ class Device:
             elif quantity not in BIAS_QUANTITIES:
                 values = values / self.width
             self.data[quantity] = values
+        self.stack = np.ascontiguousarray(np.stack([self.data[q] for q in QUANTITIES], axis=-1))
+        self.position = {q: i for i, q in enumerate(QUANTITIES)}
 
     def log_lengths_of(self, l_um):
         l_um = np.asarray(l_um, dtype=float)
@@ -484,13 +494,24 @@ class Device:
 
     def at(self, l_um, vgs, vds, vsb, quantities=QUANTITIES):
         """Quantities at arrays of L, VGS, VDS and VSB, per um of width (log quantities as values)."""
-        vgs = np.asarray(vgs, dtype=float)
-        columns = self.columns(l_um, vds, vsb, quantities)
-        along, weights = stencils(self.vgs, vgs, "VGS")
-        index = along[..., None] + np.arange(4)
+        l_um, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vgs, vds, vsb)))
+        along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
+        along_b, b_weights = stencils(self.vsb, vsb, "VSB")
+        along_d, d_weights = stencils(self.vds, vds, "VDS")
+        along_g, g_weights = stencils(self.vgs, vgs, "VGS")
+        offsets = np.arange(4)
+        li = (along_l[..., None] + offsets)[..., :, None, None, None]
+        bi = (along_b[..., None] + offsets)[..., None, :, None, None]
+        di = (along_d[..., None] + offsets)[..., None, None, :, None]
+        gi = (along_g[..., None] + offsets)[..., None, None, None, :]
+        weights = (l_weights[..., :, None, None, None] * b_weights[..., None, :, None, None]
+                   * d_weights[..., None, None, :, None] * g_weights[..., None, None, None, :])
+        weights = weights.reshape(weights.shape[:-4] + (256,))
+        gathered = self.stack[li, bi, di, gi].reshape(weights.shape + (len(QUANTITIES),))
+        values = np.einsum("...s,...sq->...q", weights, gathered)
         result = {}
-        for quantity, column in columns.items():
-            value = np.sum(weights * np.take_along_axis(column, index.reshape(column.shape[:-1] + (4,)), axis=-1), axis=-1)
+        for quantity in quantities:
+            value = values[..., self.position[quantity]]
             result[quantity] = np.exp(value) if quantity in LOG_QUANTITIES else value
         return result
 
@@ -509,7 +530,7 @@ class Device:
         # The current rises with VGS; bracket the target between two nodes, then bisect the cubic
         node = np.clip(np.sum(column < target[..., None], axis=-1) - 1, 0, len(self.vgs) - 2)
         lower, upper = self.vgs[node], self.vgs[node + 1]
-        for _ in range(30):
+        for _ in range(24):
             middle = 0.5 * (lower + upper)
             along, weights = stencils(self.vgs, middle, "VGS")
             index = along[..., None] + np.arange(4)

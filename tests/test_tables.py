@@ -213,3 +213,34 @@ def test_corners_of_a_missing_or_garbled_file(tmp_path):
     (tmp_path / "empty.toml").write_text("kind = 'analog'\n")
     with pytest.raises(tables.TableError, match="names no corner"):
         tables.read_corners(tmp_path / "empty.toml")
+
+
+# Lookups of many points at once
+
+def test_many_points_agree_with_one(slice_tables):
+    device = tables.Device(slice_tables, PMOS, "tt")
+    lengths, vgs = np.array([0.5, 1.0, 3.0]), np.array([0.9, 1.3, 2.1])
+    many = device.at(lengths, vgs, 1.5, 0.2)
+    for index in range(3):
+        one = slice_tables.lookup(PMOS, "tt", lengths[index], vds=1.5, vsb=0.2, vgs=vgs[index])
+        for quantity in ("id", "gm", "gds", "cgg", "vth"):
+            assert many[quantity][index] == pytest.approx(one[quantity], rel=1e-9)
+
+
+def test_current_solves_back_to_vgs(slice_tables):
+    device = tables.Device(slice_tables, NMOS, "tt")
+    vgs = np.array([0.7, 1.1, 2.5])
+    current = device.at(1.0, vgs, 1.3, 0.3, ("id",))["id"]
+    assert device.vgs_for_current(1.0, current, 1.3, 0.3) == pytest.approx(vgs, abs=1e-6)
+
+
+def test_many_points_past_the_edges(slice_tables):
+    device = tables.Device(slice_tables, NMOS, "tt")
+    with pytest.raises(tables.TableError, match=r"^L = 12 um lies outside"):
+        device.at(np.array([1.0, 12.0]), 1.0, 1.3, 0.0)
+    with pytest.raises(tables.TableError, match=r"^VDS = 3.5 lies outside"):
+        device.at(1.0, 1.0, np.array([3.5, 1.0]), 0.0)
+    with pytest.raises(tables.TableError, match=r"^ID = .* A/um lies outside the table's range"):
+        device.vgs_for_current(1.0, np.array([1e-6, 1.0]), 1.3, 0.0)
+    with pytest.raises(tables.TableError, match=r"no tables for device 'nokit_nmos'"):
+        tables.Device(slice_tables, "nokit_nmos", "tt")

@@ -1,0 +1,131 @@
+# Operating point of pcf_ota from the device tables
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import tables
+from .sizing import PCF_OTA_GROUPS
+
+ITERATIONS = 6
+
+
+@dataclass
+class OperatingPoint:
+    """Node voltages, branch currents and the small-signal values of every group, as arrays."""
+
+    nodes: dict
+    currents: dict
+    devices: dict
+    off_grid: np.ndarray
+
+    def margin(self, group):
+        """VDS less VDSAT of one device of the group, in V."""
+        device = self.devices[group]
+        return device["vds"] - device["vdsat"]
+
+
+def clip(device, vds, vsb):
+    """Hold VDS and VSB on the grid, and say where they had to move by more than a millivolt."""
+    held_vds = np.clip(vds, device.vds[0], device.vds[-1])
+    held_vsb = np.clip(vsb, device.vsb[0], device.vsb[-1])
+    moved = (np.abs(held_vds - vds) > 1e-3) | (np.abs(held_vsb - vsb) > 1e-3)
+    return held_vds, held_vsb, moved
+
+
+def solve_current(device, l_um, id_per_um, vds, vsb):
+    """VGS for a current density, held inside the table's current range; also where it had to be held."""
+    vds, vsb, moved = clip(device, vds, vsb)
+    column = device.columns(l_um, vds, vsb, ("id",))["id"]
+    target = np.log(np.maximum(np.asarray(id_per_um, dtype=float), tables.TINY))
+    target = np.broadcast_to(target, column.shape[:-1])
+    held = np.clip(target, column[..., 0] + 1e-9, column[..., -1] - 1e-9)
+    moved = moved | (np.abs(held - target) > 1e-6)
+    vgs = device.vgs_for_current(l_um, np.exp(held), vds, vsb)
+    return vgs, moved
+
+
+def diode(device, l_um, id_per_um, start):
+    """Gate-drain voltage of a diode-connected device at a current density."""
+    voltage, moved = start, False
+    for _ in range(ITERATIONS):
+        voltage, moved = solve_current(device, l_um, id_per_um, voltage, 0.0 * voltage)
+    return voltage, moved
+
+
+def operating_point(table_set, corner, sizes, ibias, vdd, vicm):
+    """Solve the balanced operating point of pcf_ota at one corner.
+
+    sizes maps each group to (w_um, l_um) of one device, as numbers or arrays of candidates; ibias is
+    the reference current in A. Voltages are in V, currents in A, small-signal values in S and F.
+    The halves of each load pair must have the same length.
+    """
+    nmos = tables.Device(table_set, "sg13_hv_nmos", corner)
+    pmos = tables.Device(table_set, "sg13_hv_pmos", corner)
+    kind = {group: nmos if model == "sg13_hv_nmos" else pmos for group, (model, _) in PCF_OTA_GROUPS.items()}
+    w = {group: np.asarray(sizes[group][0], dtype=float) for group in PCF_OTA_GROUPS}
+    l = {group: np.asarray(sizes[group][1], dtype=float) for group in PCF_OTA_GROUPS}
+    shape = np.broadcast_shapes(*(w[g].shape for g in w), *(l[g].shape for g in l), np.shape(ibias))
+    off_grid = np.zeros(shape, dtype=bool)
+
+    # Reference diode MB1
+    vref, moved = diode(pmos, l["ref"], ibias / w["ref"], np.full(shape, 1.0))
+    off_grid |= moved
+
+    # Start from the hand sizing's nodes and sweep the branches until they settle
+    node = {"tail1": np.full(shape, vicm + 1.1), "tail2": np.full(shape, 2.3), "n1": np.full(shape, 1.0),
+            "n3": np.full(shape, 1.9), "out": np.full(shape, 1.2), "vcas": np.full(shape, 0.7), "vref": vref}
+    for _ in range(ITERATIONS):
+        moved_now = np.zeros(shape, dtype=bool)
+        current = {}
+        for group, drain in (("tail1", node["tail1"]), ("tail2", node["tail2"]), ("casbias", node["vcas"])):
+            vds, vsb, moved = clip(pmos, vdd - drain, 0.0 * drain)
+            current[group] = w[group] * pmos.at(l[group], vref, vds, vsb, ("id",))["id"]
+            moved_now |= moved
+
+        # Both halves of a load pair see the same VGS and VDS while the outputs are balanced
+        for name, group, drawn in (("vcas", "casdiode", current["casbias"] / w["casdiode"]),
+                                   ("n1", "load1a", current["tail1"] / 2 / (w["load1a"] + w["load1b"])),
+                                   ("out", "load2a", current["tail2"] / 2 / (w["load2a"] + w["load2b"]))):
+            node[name], moved = solve_current(nmos, l[group], drawn, node[name], 0.0 * vref)
+            moved_now |= moved
+
+        vsg, moved = solve_current(pmos, l["pair"], current["tail1"] / 2 / w["pair"], node["tail1"] - node["n1"], vdd - node["tail1"])
+        node["tail1"] = vicm + vsg
+        moved_now |= moved
+        vsg, moved = solve_current(pmos, l["driver"], current["tail2"] / 2 / w["driver"], node["tail2"] - node["n3"], vdd - node["tail2"])
+        node["tail2"] = node["n1"] + vsg
+        moved_now |= moved
+        vsg, moved = solve_current(pmos, l["cascode"], current["tail2"] / 2 / w["cascode"], node["n3"] - node["out"], vdd - node["n3"])
+        node["n3"] = node["vcas"] + vsg
+        moved_now |= moved
+    off_grid |= moved_now
+    current["ref"] = np.broadcast_to(ibias, shape)
+    current["supply"] = current["ref"] + current["tail1"] + current["tail2"] + current["casbias"]
+
+    # Terminal voltages of one device of each group, as magnitudes
+    bias = {
+        "ref": (vref, vref, 0.0),
+        "tail1": (vref, vdd - node["tail1"], 0.0),
+        "tail2": (vref, vdd - node["tail2"], 0.0),
+        "casbias": (vref, vdd - node["vcas"], 0.0),
+        "casdiode": (node["vcas"], node["vcas"], 0.0),
+        "pair": (node["tail1"] - vicm, node["tail1"] - node["n1"], vdd - node["tail1"]),
+        "load1a": (node["n1"], node["n1"], 0.0),
+        "load1b": (node["n1"], node["n1"], 0.0),
+        "driver": (node["tail2"] - node["n1"], node["tail2"] - node["n3"], vdd - node["tail2"]),
+        "cascode": (node["n3"] - node["vcas"], node["n3"] - node["out"], vdd - node["n3"]),
+        "load2a": (node["out"], node["out"], 0.0),
+        "load2b": (node["out"], node["out"], 0.0),
+    }
+    devices = {}
+    for group, (vgs, vds, vsb) in bias.items():
+        device = kind[group]
+        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vgs, vds, vsb)))
+        held_vds, held_vsb, moved = clip(device, vds, vsb)
+        held_vgs = np.clip(vgs, device.vgs[0], device.vgs[-1])
+        off_grid |= moved | (np.abs(held_vgs - vgs) > 1e-3)
+        values = device.at(l[group], held_vgs, held_vds, held_vsb)
+        scaled = {q: v if q in tables.BIAS_QUANTITIES else v * w[group] for q, v in values.items()}
+        devices[group] = scaled | {"vgs": vgs, "vds": vds, "vsb": vsb}
+    return OperatingPoint(node, current, devices, off_grid)
