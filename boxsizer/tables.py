@@ -485,10 +485,9 @@ class Device:
         along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
         along_b, b_weights = stencils(self.vsb, vsb, "VSB")
         along_d, d_weights = stencils(self.vds, vds, "VDS")
-        offsets = np.arange(4)
-        li = (along_l[..., None] + offsets)[..., :, None, None]
-        bi = (along_b[..., None] + offsets)[..., None, :, None]
-        di = (along_d[..., None] + offsets)[..., None, None, :]
+        li = (along_l[..., None] + np.arange(l_weights.shape[-1]))[..., :, None, None]
+        bi = (along_b[..., None] + np.arange(b_weights.shape[-1]))[..., None, :, None]
+        di = (along_d[..., None] + np.arange(d_weights.shape[-1]))[..., None, None, :]
         weights = l_weights[..., :, None, None] * b_weights[..., None, :, None] * d_weights[..., None, None, :]
         return {q: np.einsum("...ijk,...ijkv->...v", weights, self.data[q][li, bi, di]) for q in quantities}
 
@@ -499,14 +498,13 @@ class Device:
         along_b, b_weights = stencils(self.vsb, vsb, "VSB")
         along_d, d_weights = stencils(self.vds, vds, "VDS")
         along_g, g_weights = stencils(self.vgs, vgs, "VGS")
-        offsets = np.arange(4)
-        li = (along_l[..., None] + offsets)[..., :, None, None, None]
-        bi = (along_b[..., None] + offsets)[..., None, :, None, None]
-        di = (along_d[..., None] + offsets)[..., None, None, :, None]
-        gi = (along_g[..., None] + offsets)[..., None, None, None, :]
+        li = (along_l[..., None] + np.arange(l_weights.shape[-1]))[..., :, None, None, None]
+        bi = (along_b[..., None] + np.arange(b_weights.shape[-1]))[..., None, :, None, None]
+        di = (along_d[..., None] + np.arange(d_weights.shape[-1]))[..., None, None, :, None]
+        gi = (along_g[..., None] + np.arange(g_weights.shape[-1]))[..., None, None, None, :]
         weights = (l_weights[..., :, None, None, None] * b_weights[..., None, :, None, None]
                    * d_weights[..., None, None, :, None] * g_weights[..., None, None, None, :])
-        weights = weights.reshape(weights.shape[:-4] + (256,))
+        weights = weights.reshape(weights.shape[:-4] + (-1,))
         gathered = self.stack[li, bi, di, gi].reshape(weights.shape + (len(QUANTITIES),))
         values = np.einsum("...s,...sq->...q", weights, gathered)
         result = {}
@@ -517,15 +515,16 @@ class Device:
 
     def vgs_for_current(self, l_um, id_per_um, vds, vsb):
         """VGS at which the drain current per um of width is id_per_um, for arrays of biases."""
-        target = np.log(np.asarray(id_per_um, dtype=float))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            target = np.log(np.asarray(id_per_um, dtype=float))
+        l_um, vds, vsb, target = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb)), target)
         column = self.columns(l_um, vds, vsb, ("id",))["id"]
-        target = np.broadcast_to(target, column.shape[:-1])
         low, high = column[..., 0], column[..., -1]
         bad = ~np.isfinite(target) | (target < low) | (target > high)
         if bad.any():
-            index = np.argwhere(bad)[0]
-            raise TableError(f"ID = {math.exp(target[tuple(index)]):.3g} A/um lies outside the table's range "
-                             f"{math.exp(low[tuple(index)]):.3g} to {math.exp(high[tuple(index)]):.3g} A/um at this length and bias")
+            index = np.argwhere(bad)[0] if target.ndim else ()
+            raise TableError(f"ID = {np.exp(target[tuple(index)]):.3g} A/um lies outside the table's range "
+                             f"{np.exp(low[tuple(index)]):.3g} to {np.exp(high[tuple(index)]):.3g} A/um at this length and bias")
 
         # The current rises with VGS; bracket the target between two nodes, then bisect the cubic
         node = np.clip(np.sum(column < target[..., None], axis=-1) - 1, 0, len(self.vgs) - 2)
@@ -533,7 +532,7 @@ class Device:
         for _ in range(24):
             middle = 0.5 * (lower + upper)
             along, weights = stencils(self.vgs, middle, "VGS")
-            index = along[..., None] + np.arange(4)
+            index = along[..., None] + np.arange(weights.shape[-1])
             value = np.sum(weights * np.take_along_axis(column, index, axis=-1), axis=-1)
             below = value < target
             lower = np.where(below, middle, lower)
