@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 SOURCES := $(wildcard boxsizer/*.py)
 
-.PHONY: all install tables tables-check schematic views netlist layout signoff test clean
+.PHONY: all install tables tables-check schematic views netlist layout checks signoff test clean
 
 all: tables netlist layout
 
@@ -81,6 +81,17 @@ $(BUILD)/pcf_ota.gds: $(BUILD)/sizing.tcl $(DESIGN)/layout.tcl
 	@test -s $@ || { echo "layout: Magic wrote no $@"; tail -n 30 $(BUILD)/layout.log; exit 1; }
 	@test -s $(BUILD)/pcf_ota.lef || { echo "layout: Magic wrote no LEF"; exit 1; }
 	@grep layout: $(BUILD)/layout.log | tail -n 1
+
+# The project's own layout checks, run with the Python that has the klayout
+# module. Every check runs even after one has failed, and the target then fails.
+CHECKS := guard_ring lu_b wide_metal
+
+checks: $(BUILD)/pcf_ota.gds
+	@test -n "$(PYTHON_EXE)" || { echo "checks: PYTHON_EXE must name the Python that has the klayout module"; exit 1; }
+	@status=0; for check in $(CHECKS); do \
+	    echo "checks: $$check on $<"; \
+	    $(PYTHON_EXE) layout_checks/$$check.py $< || status=1; \
+	done; exit $$status
 
 signoff: netlist layout
 	signoff run signoff/pcf_ota.toml

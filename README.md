@@ -28,10 +28,23 @@ The flow needs these tools on PATH, as the machine provides them: ngspice 45, xs
 | `make schematic` | build/pcf_ota/pcf_ota.sch, from the sizing file by `boxsizer schematic` |
 | `make netlist` | build/pcf_ota/pcf_ota.spice, the subcircuit that xschem writes with the kit's xschemrc |
 | `make layout` | build/pcf_ota/pcf_ota.gds and pcf_ota.lef, drawn by designs/pcf_ota/layout.tcl in Magic from the parameters that `boxsizer layout-tcl` writes |
+| `make checks` | nothing, it runs the project's own layout checks in layout_checks/ on build/pcf_ota/pcf_ota.gds |
 | `make views` | renews the committed schematic and LEF in designs/pcf_ota after a change of sizing |
 | `make signoff` | `signoff run signoff/pcf_ota.toml` |
 
 The committed schematic and LEF must equal the ones built from the sizing file, and signoff checks that they do. After you change the sizing, run `make views` and commit the result.
+
+## Layout checks
+
+`make checks` runs three KLayout Python scripts of the project on the layout with `$PYTHON_EXE`. They read the layer numbers from the kit's layer table and the layers as the SG13G2 Layout Rules define them, so N+ diffusion is Activ outside pSD whether or not nSD is drawn. The kit's DRC deck inside `signoff` stays the sign-off. Each script prints its figures as `name = number` and ends with one PASS or FAIL line. It exits with 1 on a violation and with 2 when it cannot run.
+
+| script | measures | passes when |
+|---|---|---|
+| guard_ring.py | the substrate ring (VSS) and the n-well ring of each PMOS group (VDD): largest gap in diffusion, contacts and Metal1, tie to the pin, gates outside | no gap in diffusion or Metal1, no contact gap above 1 um, tied to its pin alone, no gate outside |
+| lu_b.py | largest distance from any part of N+ diffusion in the p-well to a contacted p+ tie (LU.b) | at most 20 um |
+| wide_metal.py | least spacing beside wide lines, per rule and metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) | no spacing below its rule |
+
+A rule class without a wide line in the cell is reported as none found. The tests in tests/test_layout_checks.py draw their cells with tests/cases/layout_checks/cases.py at test time and need `$PYTHON_EXE` as well.
 
 ## Specification
 
@@ -43,6 +56,7 @@ The specification is signoff/pcf_ota.limits.toml, a copy of the locked file, whi
 |---|---|
 | boxsizer/ | the Python package and the `boxsizer` command |
 | designs/pcf_ota/ | sizing file, generated schematic, symbol, layout script and LEF |
+| layout_checks/ | KLayout Python scripts for the guard rings, LU.b and the spacing beside wide metal |
 | benches/pcf_ota/ | ngspice benches that signoff runs |
 | benches/devices/ | operating-point decks behind the hand sizing |
 | signoff/ | configuration, locked limits and the pending list |
