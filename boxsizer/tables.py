@@ -30,7 +30,7 @@ BIAS_QUANTITIES = ("vth", "vdsat")
 LOG_QUANTITIES = ("id", "gm", "gmb", "gds", "sid", "sfl")
 TINY = 1e-38
 
-LENGTHS_UM = (0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.5, 8.0, 10.0)
+LENGTHS_UM = (0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.5, 8.0, 10.0, 12.5, 16.0)
 FINGER_WIDTH_UM = 5.0
 FINGERS = 2
 

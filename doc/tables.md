@@ -8,7 +8,7 @@ One ngspice process per corner loads the kit's models once (`.lib cornerMOShv.li
 
 | axis | values |
 |---|---|
-| L | 0.45 (NMOS) or 0.4 (PMOS), 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.5, 8.0 and 10 um |
+| L | 0.45 (NMOS) or 0.4 (PMOS), 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.5, 8.0, 10, 12.5 and 16 um |
 | VGS | 0 to 3.6 V in 50 mV steps |
 | VDS | 0.1 to 3.6 V in 100 mV steps |
 | VSB | 0 to 2.7 V in 150 mV steps |
@@ -18,7 +18,7 @@ The quantities are the operating-point parameters of the PSP instance: ID, gm, g
 
 Note that PSP reports the intrinsic capacitances without the overlaps and junctions. An AC run of an NMOS of 10/1 um at VGS = 1.0 V and VDS = 1.5 V at tt measured 35.45 fF into the gate, against cgg of 28.25 fF, and cgg + cgsol + cgdol is 34.91 fF. Into the drain it measured 4.60 fF, against cdd + cgdol + cjd of 4.49 fF. A node capacitance is therefore built from all three parts. VSB is the reverse bias of the body, so it is positive when the NMOS body lies below its source or the PMOS body above it.
 
-The sweep of VSB runs to 2.7 V because the PMOS devices of pcf_ota have their body at VDD. The input pair sits near 1.6 V of VSB at 3.6 V, and the cascode M7 can reach about 2 V.
+The sweep of VSB runs to 2.7 V because the PMOS devices of pcf_ota have their body at VDD. The input pair sits near 1.6 V of VSB at 3.6 V, and the cascode M7 can reach about 2 V. The lengths run past 10 um to 16 um, because the second-stage loads of the hand sizing are 14 um long and the mismatch limit of R2 favours long loads.
 
 ## Lookups
 
@@ -30,17 +30,17 @@ A 50 mV VGS step would do in strong inversion. The VSB step had to be 150 mV, be
 
 ## Build time and memory
 
-`/usr/bin/time -v taskset -c 0,1 make tables`, run on two cores of this machine, built the five table sets two at a time in 77.6 s of wall time. Each corner took one ngspice process.
+`/usr/bin/time -v taskset -c 0,1 make tables`, run on two cores of this machine, built the five table sets two at a time in 81.7 s of wall time. Each corner took one ngspice process.
 
 | table set | corners | ngspice time | ngspice peak memory |
 |---|---|---|---|
-| tt_27 | tt | 24.3 s | 276 MB |
-| ss_125 | ss_hot | 25.3 s | 276 MB |
-| ff_m40 | ff_cold | 26.3 s | 276 MB |
-| sf_125 | sf_hot | 26.3 s | 276 MB |
-| fs_m40 | fs_cold | 25.3 s | 286 MB |
+| tt_27 | tt | 27.3 s | 344 MB |
+| ss_125 | ss_hot | 28.3 s | 344 MB |
+| ff_m40 | ff_cold | 27.3 s | 343 MB |
+| sf_125 | sf_hot | 26.3 s | 344 MB |
+| fs_m40 | fs_cold | 25.3 s | 382 MB |
 
-The times and memory are printed by `boxsizer tables` for each corner, and the memory is the peak resident size of the ngspice process. The Python process that folds the raw files peaked at 293 MB. Each table set takes 105 MB in build/tables.
+The times and memory are printed by `boxsizer tables` for each corner, and the memory is the peak resident size of the ngspice process. The Python process that folds the raw files peaked at 391 MB. Each table set takes 127 MB in build/tables.
 
 ## Agreement with a direct operating point
 
