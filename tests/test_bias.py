@@ -16,12 +16,10 @@ CORNERS = {"tt": ("tt", 27, 3.3), "ss_hot": ("ss", 125, 3.0), "ff_cold": ("ff", 
 
 
 def hand_sizes():
-    # Round each width to whole fingers of the tables' width, so that narrow-width effects stay out
-    # of this check, and shorten the long second-stage loads to the tables' 10 um.
+    # Round each width to whole fingers of the tables' width, so that narrow-width effects stay out of this check
     loaded = sizing.load(SIZING)
     finger = tables.FINGER_WIDTH_UM
-    return loaded, {name: (finger * max(1, round(group.w_um / finger)), min(group.l_um, 10.0))
-                    for name, group in loaded.groups.items()}
+    return loaded, {name: (finger * max(1, round(group.w_um / finger)), group.l_um) for name, group in loaded.groups.items()}
 
 
 def netlist(loaded, sizes, process, temp, vdd):
