@@ -26,11 +26,11 @@ build/.installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
 
-# Device tables of every corner of the specification
+# Device tables of every corner of the specification and of the crossings that signoff adds
 tables: build/tables/index.toml
 
-build/tables/index.toml: boxsizer/tables.py boxsizer/ngspice.py signoff/pcf_ota.limits.toml build/.installed
-	$(PYTHON) -m boxsizer.cli tables signoff/pcf_ota.limits.toml -o build/tables
+build/tables/index.toml: boxsizer/tables.py boxsizer/ngspice.py signoff/pcf_ota.limits.toml signoff/pcf_ota.toml build/.installed
+	$(PYTHON) -m boxsizer.cli tables signoff/pcf_ota.toml -o build/tables
 
 # Tables against a direct operating point at every corner; make test checks tt only
 tables-check: build/tables/index.toml

@@ -1,11 +1,12 @@
 # Operating point of pcf_ota from the device tables
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import tables
-from .sizing import PCF_OTA_GROUPS
+from .sizing import KIT, PCF_OTA_GROUPS, kit_root
 
 ITERATIONS = 6
 
@@ -129,3 +130,91 @@ def operating_point(table_set, corner, sizes, ibias, vdd, vicm):
         scaled = {q: v if q in tables.BIAS_QUANTITIES else v * w[group] for q, v in values.items()}
         devices[group] = scaled | {"vgs": vgs, "vds": vds, "vsb": vsb}
     return OperatingPoint(node, current, devices, off_grid)
+
+
+# Mismatch of the load devices
+
+MISMATCH_FILE = "libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
+
+
+def mismatch_parameters():
+    """delvto (V um) and factuo (um) of both hv devices, from the kit's mismatch library."""
+    path = kit_root(KIT) / MISMATCH_FILE
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise tables.TableError(f"{path}: no such file, so the kit's mismatch can't be read") from None
+    found = {}
+    for device in tables.DEVICES:
+        values = []
+        for name in ("delvto", "factuo"):
+            match = re.search(rf"^\.param\s+{device.replace('sg13_', 'sg13g2_')}_{name}_mm\s*=\s*(\S+)", text, re.MULTILINE)
+            if not match:
+                raise tables.TableError(f"{path}: has no {device.replace('sg13_', 'sg13g2_')}_{name}_mm")
+            values.append(float(match[1]))
+        found[device] = tuple(values)
+    return found
+
+
+def gm_sigma(table_set, corner, device, w_um, l_um, vgs, vds, vsb, parameters):
+    """One sigma of gm of one device at a held VGS, from its threshold and mobility mismatch."""
+    delvto, factuo = parameters[device]
+    area = np.sqrt(np.asarray(w_um) * np.asarray(l_um))
+    looked_up = tables.Device(table_set, device, corner)
+    step = 0.005
+    vds, vsb, _ = clip(looked_up, vds, vsb)
+    vgs = np.clip(vgs, looked_up.vgs[0] + step, looked_up.vgs[-1] - step)
+    upper = looked_up.at(l_um, vgs + step, vds, vsb, ("gm",))["gm"]
+    lower = looked_up.at(l_um, vgs - step, vds, vsb, ("gm",))["gm"]
+    gm = looked_up.at(l_um, vgs, vds, vsb, ("gm",))["gm"]
+    slope = (upper - lower) / (2 * step) * w_um
+    return np.hypot(slope * delvto / area, gm * w_um * factuo / area)
+
+
+# Small-signal values of the amplifier
+
+def capacitances(device):
+    """Gate to AC ground, drain to AC ground and gate to drain of one device, in F.
+
+    PSP gives the intrinsic parts without overlaps and junctions, so each is added here.
+    """
+    gate_drain = device["cgd"] + device["cgdol"]
+    gate_other = device["cgg"] - device["cgd"] + device["cgsol"]
+    drain_other = np.maximum(device["cdd"] - device["cgd"] + device["cjd"], 0.0)
+    return gate_other, drain_other, gate_drain
+
+
+def small_signal(point):
+    """Conductances and node capacitances of pcf_ota at an operating point, with the outputs balanced.
+
+    Returns a dict of arrays in S and F: the inputs of the equations (gm1 to gds9b, gmb7),
+    the node capacitances c1 and c2 without Cc or the load, and c3 at the cascode node N3.
+    """
+    d = point.devices
+    values = {
+        "gm1": d["pair"]["gm"], "gds1": d["pair"]["gds"], "gmb1": d["pair"]["gmb"],
+        "gm3a": d["load1a"]["gm"], "gds3a": d["load1a"]["gds"],
+        "gm3b": d["load1b"]["gm"], "gds3b": d["load1b"]["gds"],
+        "gm5": d["driver"]["gm"], "gds5": d["driver"]["gds"], "gmb5": d["driver"]["gmb"],
+        "gm7": d["cascode"]["gm"], "gmb7": d["cascode"]["gmb"], "gds7": d["cascode"]["gds"],
+        "gm9a": d["load2a"]["gm"], "gds9a": d["load2a"]["gds"],
+        "gm9b": d["load2b"]["gm"], "gds9b": d["load2b"]["gds"],
+        "gds_tail1": d["tail1"]["gds"], "gds_tail2": d["tail2"]["gds"],
+    }
+    gate, drain, miller = {}, {}, {}
+    for group in d:
+        gate[group], drain[group], miller[group] = capacitances(d[group])
+
+    # N1 carries M1's drain, both first-stage loads, the gate of M4b and the gate of M5.
+    # The cross-coupled gate-drain capacitance sees N2 in antiphase, so it counts four times.
+    n3_gain = -values["gm5"] / (values["gm7"] + values["gmb7"])
+    values["c1"] = (gate["load1a"] + drain["load1a"] + drain["load1b"] + gate["load1b"] + 4 * miller["load1b"]
+                    + gate["driver"] + (1 - n3_gain) * miller["driver"] + drain["pair"] + miller["pair"])
+    values["c2"] = (gate["load2a"] + drain["load2a"] + gate["load2b"] + drain["load2b"] + 4 * miller["load2b"]
+                    + drain["cascode"] + miller["cascode"])
+
+    # N3 carries M5's drain and M7's source
+    cascode = d["cascode"]
+    values["c3"] = (drain["driver"] + miller["driver"] + cascode["cgs"] + cascode["cgsol"]
+                    + np.maximum(cascode["csb"], 0.0) + cascode["cjs"])
+    return values

@@ -5,9 +5,10 @@ import os
 import sys
 import tempfile
 import time
+import tomllib
 from pathlib import Path
 
-from . import layout, ngspice, schematic, sizing, tables
+from . import layout, ngspice, optimize, pcf, schematic, sizing, tables
 
 
 def write_atomically(path, text):
@@ -53,6 +54,24 @@ def run_tables(arguments):
     print(f"boxsizer: wrote {output}/index.toml in {time.monotonic() - started:.0f} s")
 
 
+def run_size(arguments):
+    spec = optimize.load_spec(arguments.spec)
+    table_set = tables.Tables(spec.tables)
+    command = f"boxsizer size {arguments.spec}"
+    started = time.monotonic()
+    try:
+        _, evaluation = optimize.size(spec, table_set)
+    except optimize.NoSizing as error:
+        print(f"boxsizer: {error}", file=sys.stderr)
+        return 1
+    output = arguments.output or spec.output
+    text = optimize.sizing_text(spec, evaluation, command)
+    sizing.parse(tomllib.loads(text), output)
+    write_atomically(output, text)
+    print(f"boxsizer: wrote {output} in {time.monotonic() - started:.0f} s")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="boxsizer", description="Size analog blocks on IHP SG13G2 and write their views.")
     commands = top.add_subparsers(dest="command", metavar="command", required=True)
@@ -77,20 +96,26 @@ def parser():
     command.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default and most: the cores this process may use)")
     command.add_argument("--slice", action="store_true", help="write the small slice of the unit tests, at tt on a coarse grid")
     command.set_defaults(run=run_tables)
+
+    # size
+    command = commands.add_parser("size", help="size a block for the smallest area that meets its specification")
+    command.add_argument("spec", help="the tool's input, for example designs/pcf_ota/spec.toml")
+    command.add_argument("-o", "--output", type=Path, help="sizing file to write (default: the output that the input names)")
+    command.set_defaults(run=run_size)
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (sizing.SizingError, tables.TableError, ngspice.NgspiceError) as error:
+        status = arguments.run(arguments)
+    except (sizing.SizingError, tables.TableError, ngspice.NgspiceError, optimize.SpecError, pcf.PcfError) as error:
         print(f"boxsizer: {error}", file=sys.stderr)
         return 2
     except OSError as error:
         print(f"boxsizer: {error.filename or arguments.command}: {error.strerror}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

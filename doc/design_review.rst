@@ -51,9 +51,12 @@ amplifier with positive capacitive feedback compensation*.
      - The binding row mc_unstable flags a right-half-plane pole of the open
        loop at 5 pF in every sample at every corner. The tool also checks (24)
        at 5 pF with the largest R1 that its 4.5 sigma mismatch gives.
-     - Not built. The rows are pending under pcf_ota:spec (mc_unstable) and
-       boxsizer:optimizer. The unit test of bound (24) comes with
-       boxsizer:equations.
+     - ``tests/test_pcf.py`` holds bound (24) at a case just inside and one
+       just past it (``test_bound_24_edge``), where the poles of (16) move
+       into the right half plane while R1 stays positive, and the failing
+       case of this finding itself (``test_review_case_of_finding_2``). The
+       row mc_unstable is pending under pcf_ota:spec, and the check of (24)
+       with the largest mismatched R1 under boxsizer:optimizer.
    * - 3
      - The budget's R2 of 7 MOhm breaks the 4.5 sigma latch limit.
      - high
@@ -76,8 +79,14 @@ amplifier with positive capacitive feedback compensation*.
        over the zero.
      - GBW and phase margin are computed from (16) with p2, the zero and the
        cascode pole, and the tool never sizes from A0 times p1 alone.
-     - The hand sizing computes GBW from (16). The equation test is pending
-       under boxsizer:equations_vs_macromodel and boxsizer:equations.
+     - ``tests/test_pcf.py`` feeds the values of Table 1 of the paper and
+       compares A0, p1, p2 and the zero with the estimated column of Table 2
+       (``test_paper_table2``), and shows GBW well below A0 times p1 and near
+       the paper's simulation at 5 to 50 pF
+       (``test_gbw_is_not_a0_times_p1``). ``tests/test_pcf_macromodel.py``
+       compares the GBW and phase margin of (16) with the cascode node
+       against ngspice on a macromodel (``test_gbw_and_margin_match_macromodel``).
+       The optimiser that must use them is pending under boxsizer:optimizer.
    * - 5
      - The DC servo corrupts the gain reading.
      - medium
