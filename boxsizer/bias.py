@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import tables
+from . import pcf, tables
 from .sizing import KIT, PCF_OTA_GROUPS, kit_root
 
 ITERATIONS = 6
@@ -37,13 +37,8 @@ def clip(device, vds, vsb):
 def solve_current(device, l_um, id_per_um, vds, vsb):
     """VGS for a current density, held inside the table's current range; also where it had to be held."""
     vds, vsb, moved = clip(device, vds, vsb)
-    column = device.columns(l_um, vds, vsb, ("id",))["id"]
-    target = np.log(np.maximum(np.asarray(id_per_um, dtype=float), tables.TINY))
-    target = np.broadcast_to(target, column.shape[:-1])
-    held = np.clip(target, column[..., 0] + 1e-9, column[..., -1] - 1e-9)
-    moved = moved | (np.abs(held - target) > 1e-6)
-    vgs = device.vgs_for_current(l_um, np.exp(held), vds, vsb)
-    return vgs, moved
+    vgs, held = device.vgs_for_current(l_um, id_per_um, vds, vsb, held=True)
+    return vgs, moved | held
 
 
 def diode(device, l_um, id_per_um, start):
@@ -187,6 +182,8 @@ def capacitances(device):
 def small_signal(point):
     """Conductances and node capacitances of pcf_ota at an operating point, with the outputs balanced.
 
+    gm5 is the part of M5's transconductance that the cascode passes on, because ro5 takes the rest.
+
     Returns a dict of arrays in S and F: the inputs of the equations (gm1 to gds9b, gmb7),
     the node capacitances c1 and c2 without Cc or the load, and c3 at the cascode node N3.
     """
@@ -195,7 +192,9 @@ def small_signal(point):
         "gm1": d["pair"]["gm"], "gds1": d["pair"]["gds"], "gmb1": d["pair"]["gmb"],
         "gm3a": d["load1a"]["gm"], "gds3a": d["load1a"]["gds"],
         "gm3b": d["load1b"]["gm"], "gds3b": d["load1b"]["gds"],
-        "gm5": d["driver"]["gm"], "gds5": d["driver"]["gds"], "gmb5": d["driver"]["gmb"],
+        "gm5": d["driver"]["gm"] * (d["cascode"]["gm"] + d["cascode"]["gmb"])
+               / (d["cascode"]["gm"] + d["cascode"]["gmb"] + d["driver"]["gds"]),
+        "gds5": d["driver"]["gds"], "gmb5": d["driver"]["gmb"],
         "gm7": d["cascode"]["gm"], "gmb7": d["cascode"]["gmb"], "gds7": d["cascode"]["gds"],
         "gm9a": d["load2a"]["gm"], "gds9a": d["load2a"]["gds"],
         "gm9b": d["load2b"]["gm"], "gds9b": d["load2b"]["gds"],
@@ -205,13 +204,12 @@ def small_signal(point):
     for group in d:
         gate[group], drain[group], miller[group] = capacitances(d[group])
 
-    # N1 carries M1's drain, both first-stage loads, the gate of M4b and the gate of M5.
-    # The cross-coupled gate-drain capacitance sees N2 in antiphase, so it counts four times.
+    # N1 and OUTP from (8) and (10), with the gain from N1 to the cascode node N3 for the Miller term of M5
     n3_gain = -values["gm5"] / (values["gm7"] + values["gmb7"])
-    values["c1"] = (gate["load1a"] + drain["load1a"] + drain["load1b"] + gate["load1b"] + 4 * miller["load1b"]
-                    + gate["driver"] + (1 - n3_gain) * miller["driver"] + drain["pair"] + miller["pair"])
-    values["c2"] = (gate["load2a"] + drain["load2a"] + gate["load2b"] + drain["load2b"] + 4 * miller["load2b"]
-                    + drain["cascode"] + miller["cascode"])
+    values["c1"] = pcf.c1(gate["load1a"], drain["load1a"], gate["load1b"], drain["load1b"], miller["load1b"],
+                          gate["driver"], miller["driver"], drain["pair"], miller["pair"], n3_gain)
+    values["c2"] = pcf.c2(gate["load2a"], drain["load2a"], gate["load2b"], drain["load2b"], miller["load2b"],
+                          drain["cascode"], miller["cascode"])
 
     # N3 carries M5's drain and M7's source
     cascode = d["cascode"]

@@ -28,6 +28,9 @@ ROWS = {"bias": ("ref", "tail1", "tail2", "casbias"), "pair": ("pair",), "driver
 # Rows of the specification that the tool holds, by the name the limits give them
 BINDING = ("dc_gain", "gbw", "phase_margin", "supply_current")
 
+# Slack that the polish keeps on every constraint, for the steps of drawing on the grid
+POLISH_MARGIN = 0.05
+
 
 class SpecError(ValueError):
     """An input of `boxsizer size` that can't be used, with the file and field named."""
@@ -112,9 +115,9 @@ def picofarads(text, path, name):
     return float(match[1])
 
 
-def read_limits(limits_path):
+def read_limits(limits_path, owner):
     """Binding rows and loads of the specification."""
-    data = read_toml(limits_path, limits_path, "")
+    data = read_toml(limits_path, owner, "limits")
     rows = {entry.get("name"): entry for entry in data.get("spec", []) if not entry.get("stretch")}
     for name in BINDING:
         if name not in rows:
@@ -138,10 +141,10 @@ def read_limits(limits_path):
     return found, loads_pf, gbw_load, gain_load
 
 
-def read_corners(paths):
+def read_corners(paths, owner):
     corners = []
-    for path in paths:
-        data = read_toml(path, path, "")
+    for path, field_name in paths:
+        data = read_toml(path, owner, field_name)
         for index, entry in enumerate(data.get("corner", [])):
             prefix = f"corner[{index}]."
             name = entry.get("name")
@@ -156,7 +159,7 @@ def read_corners(paths):
             corners.append(Corner(name, entry["process"], float(number(entry, "vdd", path, prefix)),
                                   float(number(entry, "temp", path, prefix)), cap, float(vicm)))
     if not corners:
-        raise SpecError(paths[0], "corner", "no corner is given")
+        raise SpecError(paths[0][0], "corner", "no corner is given")
     return corners
 
 
@@ -184,8 +187,8 @@ def load_spec(path):
         if not isinstance(data.get(key), str):
             raise SpecError(path, key, "missing or not a path")
     limits_path, config_path = Path(data["limits"]), Path(data["config"])
-    limits, loads, gbw_load, gain_load = read_limits(limits_path)
-    corners = read_corners([limits_path, config_path])
+    limits, loads, gbw_load, gain_load = read_limits(limits_path, path)
+    corners = read_corners([(limits_path, "limits"), (config_path, "config")], path)
 
     guard = {key: float(number(data.get("guard"), key, path, "guard.", 0, high))
              for key, high in (("gain_db", 20), ("gbw_fraction", 1), ("pm_deg", 30), ("current_fraction", 1))}
@@ -406,7 +409,12 @@ def evaluate(x, spec, table_set, smooth=False):
         r2 = pcf.r2(values["gds5"], values["gm7"], values["gmb7"], values["gds7"], values["gds9a"], values["gds9b"],
                     values["gm9a"], values["gm9b"])
         pole = (values["gm7"] + values["gmb7"]) / values["c3"]
-        gain = values["gm1"] * r1 * values["gm5"] * r2
+        # Rounding a narrow load half to the 5 nm grid moves 1/R1 or 1/R2 by up to half a step.
+        # The gain is held half a step towards the lower resistance and the mismatch limit half a
+        # step towards the higher, so that the window between them always holds a grid point.
+        step = {"r1": values["gm3b"] * GRID_UM / 2 / design.finger["load1b"],
+                "r2": values["gm9b"] * GRID_UM / 2 / design.finger["load2b"]}
+        gain = values["gm1"] / (1 / r1 + step["r1"]) * values["gm5"] / (1 / r2 + step["r2"])
         gain_db = np.sign(gain) * 20 * np.log10(np.abs(gain))
         record = {"gain_db": gain_db, "supply_ua": point.currents["supply"] * 1e6, "r1": r1, "r2": r2,
                   "gm5r1": values["gm5"] * r1, "cc": cc}
@@ -429,7 +437,7 @@ def evaluate(x, spec, table_set, smooth=False):
         # Every device saturated with margin, and every bias inside the tables
         for group in PCF_OTA_GROUPS:
             hold(f"saturation:{group}", corner.name, (point.margin(group) - spec.saturation_margin_v) / spec.saturation_margin_v)
-        hold("tables", corner.name, np.where(point.off_grid, -1.0, 0.0))
+        hold("tables", corner.name, np.where(point.off_grid, -1.0, 1.0))
 
         # 1/R1 and 1/R2 positive under the mismatch of each load pair, and bound (24) at the
         # smallest load with the largest R1 that this mismatch gives
@@ -438,7 +446,7 @@ def evaluate(x, spec, table_set, smooth=False):
             spread = np.hypot(*(bias.gm_sigma(table_set, corner.name, PCF_OTA_GROUPS[g][0], design.w[g], design.l[g],
                                               point.devices[g]["vgs"], point.devices[g]["vds"], point.devices[g]["vsb"],
                                               mismatch) for g in (first, second)))
-            shifted[stage] = conductance - spec.mismatch_sigma * spread
+            shifted[stage] = conductance - spec.mismatch_sigma * spread - step[stage]
             hold(f"mismatch:{stage}", corner.name, shifted[stage] / np.abs(conductance))
         worst_r1 = 1 / np.maximum(shifted["r1"], 1e-12)
         smallest = min(spec.loads_pf) * 1e-12
@@ -474,6 +482,26 @@ def binding(evaluation, index, count=8):
     return lines
 
 
+def first_population(spec):
+    """The start and candidates spread around it, because a population drawn over the whole box
+    is almost all infeasible and the search then spends its generations finding the feasible region."""
+    rng = np.random.default_rng(spec.seed)
+    low = np.array([b for _, b, _ in VARIABLES], dtype=float)
+    high = np.array([b for _, _, b in VARIABLES], dtype=float)
+    count = spec.population * len(VARIABLES)
+    spread = np.where([name.endswith("_ratio") for name in NAMES], 0.0, 0.5)
+    population = spec.start * np.exp(rng.uniform(-1, 1, (count, len(VARIABLES))) * spread)
+
+    # Ratios of load widths move by a share of their own room to one
+    for index, name in enumerate(NAMES):
+        if name.endswith("_ratio"):
+            room = 1 - spec.start[index]
+            population[:, index] = spec.start[index] + rng.uniform(-0.5, 0.5, count) * room
+    population[0] = spec.start
+    population[:, INTEGER] = np.round(population[:, INTEGER])
+    return np.clip(population, low, high)
+
+
 def size(spec, table_set, report=print):
     """Search with differential evolution, polish with SLSQP, and return the best feasible candidate."""
     bounds = [(low, high) for _, low, high in VARIABLES]
@@ -498,23 +526,49 @@ def size(spec, table_set, report=print):
            f"{spec.generations} generations, seed {spec.seed}")
     result = scipy_optimize.differential_evolution(
         objective, bounds, seed=spec.seed, maxiter=spec.generations, popsize=spec.population, tol=0, atol=0,
-        polish=False, vectorized=True, updating="deferred", integrality=INTEGER, callback=generation, init="sobol",
-        x0=spec.start)
+        polish=False, vectorized=True, updating="deferred", integrality=INTEGER, callback=generation,
+        init=first_population(spec) if spec.start is not None else "sobol")
     best = result.x
     searched = evaluate(best[None, :], spec, table_set)
     report(f"size: search ended at {searched.area_um2[0]:.0f} um2 with {int(np.sum(searched.slack[0] < 0))} constraints missed")
 
     polished = polish(best, spec, table_set, area_scale, report)
-    candidates = [polished, best] if polished is not None else [best]
-    for candidate in candidates:
-        evaluation = evaluate(candidate[None, :], spec, table_set)
-        if np.all(evaluation.slack[0] >= 0):
-            report(f"size: {evaluation.area_um2[0]:.0f} um2 of gate and capacitor area meets every constraint, "
-                   f"{count['evaluations']} candidates in {time.monotonic() - started:.0f} s")
-            return candidate, evaluation
-    evaluation = evaluate(candidates[0][None, :], spec, table_set)
+    if polished is not None:
+        repaired = repair(polished, spec, table_set, report)
+        if repaired is not None:
+            best = repaired
+    evaluation = evaluate(best[None, :], spec, table_set)
+    if np.all(evaluation.slack[0] >= 0):
+        report(f"size: {evaluation.area_um2[0]:.0f} um2 of gate and capacitor area meets every constraint, "
+               f"{count['evaluations']} candidates in {time.monotonic() - started:.0f} s")
+        return best, evaluation
     raise NoSizing("no sizing meets every row at every corner; the closest binds at\n  "
                    + "\n  ".join(binding(evaluation, 0)))
+
+
+def repair(candidate, spec, table_set, report, reach=4):
+    """Fit the polished sizing to the drawing grid.
+
+    The narrow halves of the load pairs set R1 and R2 through a small width difference, so a
+    single 5 nm step of their fingers moves the gain. Every combination of up to reach steps of
+    both is tried, and the feasible one with the most slack is kept; None where none is feasible.
+    """
+    design = decode(candidate[None, :], spec)
+    offsets = np.arange(-reach, reach + 1)
+    first, second = np.meshgrid(offsets, offsets, indexing="ij")
+    trials = np.repeat(candidate[None, :], first.size, axis=0)
+    for column, group, steps in (("load1_ratio", "load1a", first.ravel()), ("load2_ratio", "load2a", second.ravel())):
+        index = NAMES.index(column)
+        trials[:, index] = candidate[index] + steps * GRID_UM / design.finger[group][0]
+    evaluation = evaluate(trials, spec, table_set)
+    least = np.min(evaluation.slack, axis=-1)
+    if not np.any(least >= 0):
+        report(f"size: no grid step of the load halves within {reach} makes the polished sizing feasible")
+        return None
+    chosen = int(np.argmax(least))
+    report(f"size: polished sizing drawn on the grid with the load halves moved by {first.ravel()[chosen]:+d} and "
+           f"{second.ravel()[chosen]:+d} steps, {evaluation.area_um2[chosen]:.0f} um2")
+    return trials[chosen]
 
 
 def polish(start, spec, table_set, area_scale, report):
@@ -547,12 +601,17 @@ def polish(start, spec, table_set, area_scale, report):
                           ((slack[1:] - slack[0]) / deltas.diagonal()[:, None]).T)
         return cache[key]
 
+    # The table constraint only says in or out, so it has no gradient to follow
+    labels = evaluate(start[None, :], spec, table_set, smooth=True).labels
+    smooth_columns = np.array([name != "tables" for name, _, _ in labels])
+
     report(f"size: SLSQP polish, at most {spec.polish_iterations} iterations")
     z0 = (start[free] - low[free]) / span[free]
     try:
         result = scipy_optimize.minimize(
             lambda z: both(z)[0], z0, jac=lambda z: both(z)[1], method="SLSQP", bounds=[(0.0, 1.0)] * len(z0),
-            constraints=[{"type": "ineq", "fun": lambda z: both(z)[2], "jac": lambda z: both(z)[3]}],
+            constraints=[{"type": "ineq", "fun": lambda z: both(z)[2][smooth_columns] - POLISH_MARGIN,
+                          "jac": lambda z: both(z)[3][smooth_columns]}],
             options={"maxiter": spec.polish_iterations, "ftol": 1e-6})
     except (ValueError, tables.TableError, pcf.PcfError) as error:
         report(f"size: SLSQP stopped ({error}); the search result stands")

@@ -441,6 +441,25 @@ def stencils(axis, values, name, points=4):
     return start, weights
 
 
+def lagrange(nodes, values, at):
+    """Value and slope at 'at' of the polynomial through nodes and values (last axis), for arrays."""
+    size = nodes.shape[-1]
+    total = np.zeros(np.shape(at))
+    slope = np.zeros(np.shape(at))
+    for i in range(size):
+        basis = np.ones(np.shape(at))
+        derivative = np.zeros(np.shape(at))
+        for j in range(size):
+            if i == j:
+                continue
+            factor = (at - nodes[..., j]) / (nodes[..., i] - nodes[..., j])
+            derivative = derivative * factor + basis / (nodes[..., i] - nodes[..., j])
+            basis = basis * factor
+        total = total + values[..., i] * basis
+        slope = slope + values[..., i] * derivative
+    return total, slope
+
+
 class Device:
     """One device at one corner, looked up for arrays of biases; quantities per um of width."""
 
@@ -505,36 +524,47 @@ class Device:
         weights = (l_weights[..., :, None, None, None] * b_weights[..., None, :, None, None]
                    * d_weights[..., None, None, :, None] * g_weights[..., None, None, None, :])
         weights = weights.reshape(weights.shape[:-4] + (-1,))
-        gathered = self.stack[li, bi, di, gi].reshape(weights.shape + (len(QUANTITIES),))
-        values = np.einsum("...s,...sq->...q", weights, gathered)
-        result = {}
-        for quantity in quantities:
-            value = values[..., self.position[quantity]]
-            result[quantity] = np.exp(value) if quantity in LOG_QUANTITIES else value
-        return result
+        if len(quantities) == 1:
+            # One quantity: gather from its own array, which is far less to move
+            values = {quantities[0]: np.sum(weights * self.data[quantities[0]][li, bi, di, gi].reshape(weights.shape), axis=-1)}
+        else:
+            gathered = self.stack[li, bi, di, gi].reshape(weights.shape + (len(QUANTITIES),))
+            stacked = np.einsum("...s,...sq->...q", weights, gathered)
+            values = {quantity: stacked[..., self.position[quantity]] for quantity in quantities}
+        return {q: np.exp(v) if q in LOG_QUANTITIES else v for q, v in values.items()}
 
-    def vgs_for_current(self, l_um, id_per_um, vds, vsb):
-        """VGS at which the drain current per um of width is id_per_um, for arrays of biases."""
+    def vgs_for_current(self, l_um, id_per_um, vds, vsb, held=False):
+        """VGS at which the drain current per um of width is id_per_um, for arrays of biases.
+
+        held keeps a current outside the table's range at the range's end and returns (VGS, where
+        it was held) in place of raising.
+        """
         with np.errstate(divide="ignore", invalid="ignore"):
             target = np.log(np.asarray(id_per_um, dtype=float))
         l_um, vds, vsb, target = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb)), target)
         column = self.columns(l_um, vds, vsb, ("id",))["id"]
         low, high = column[..., 0], column[..., -1]
         bad = ~np.isfinite(target) | (target < low) | (target > high)
-        if bad.any():
+        if held:
+            target = np.clip(np.nan_to_num(target, nan=-np.inf), low + 1e-9, high - 1e-9)
+        elif bad.any():
             index = np.argwhere(bad)[0] if target.ndim else ()
             raise TableError(f"ID = {np.exp(target[tuple(index)]):.3g} A/um lies outside the table's range "
                              f"{np.exp(low[tuple(index)]):.3g} to {np.exp(high[tuple(index)]):.3g} A/um at this length and bias")
 
-        # The current rises with VGS; bracket the target between two nodes, then bisect the cubic
+        # The current rises with VGS; bracket the target between two nodes, then solve the cubic
+        # through the four nearest nodes by Newton steps from the straight-line guess
         node = np.clip(np.sum(column < target[..., None], axis=-1) - 1, 0, len(self.vgs) - 2)
+        size = min(4, len(self.vgs))
+        start = np.clip(node - (size // 2 - 1), 0, len(self.vgs) - size)
+        nodes = self.vgs[start[..., None] + np.arange(size)]
+        values = np.take_along_axis(column, start[..., None] + np.arange(size), axis=-1)
         lower, upper = self.vgs[node], self.vgs[node + 1]
-        for _ in range(24):
-            middle = 0.5 * (lower + upper)
-            along, weights = stencils(self.vgs, middle, "VGS")
-            index = along[..., None] + np.arange(weights.shape[-1])
-            value = np.sum(weights * np.take_along_axis(column, index, axis=-1), axis=-1)
-            below = value < target
-            lower = np.where(below, middle, lower)
-            upper = np.where(below, upper, middle)
-        return 0.5 * (lower + upper)
+        low_value = np.take_along_axis(column, node[..., None], axis=-1)[..., 0]
+        high_value = np.take_along_axis(column, node[..., None] + 1, axis=-1)[..., 0]
+        vgs = lower + (target - low_value) / np.where(high_value > low_value, high_value - low_value, 1.0) * (upper - lower)
+        for _ in range(6):
+            value, slope = lagrange(nodes, values, vgs)
+            step = (value - target) / np.where(slope > 0, slope, np.inf)
+            vgs = np.clip(vgs - step, lower, upper)
+        return (vgs, bad) if held else vgs
