@@ -14,9 +14,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 SOURCES := $(wildcard boxsizer/*.py)
 
-.PHONY: all install tables tables-check schematic views netlist layout checks signoff test clean
+.PHONY: all install tables tables-check size schematic views netlist layout checks signoff test clean
 
-all: tables netlist layout
+all: tables size netlist layout
 
 # Python packages of the project, installed once
 install: build/.installed
@@ -36,6 +36,14 @@ build/tables/index.toml: boxsizer/tables.py boxsizer/ngspice.py signoff/pcf_ota.
 tables-check: build/tables/index.toml
 	BOXSIZER_ALL_CORNERS=1 $(PYTHON) -m pytest -q -s tests/test_tables_agree.py
 
+# Smallest-area sizing from the specification and the tables. The schematic and
+# layout are drawn from the committed sizing, which signoff holds to this one.
+size: $(BUILD)/sizing.toml
+
+$(BUILD)/sizing.toml: $(DESIGN)/spec.toml build/tables/index.toml $(SOURCES) signoff/pcf_ota.limits.toml signoff/pcf_ota.toml $(DESIGN)/layout.tcl
+	mkdir -p $(BUILD)
+	$(PYTHON) -m boxsizer.cli size $(DESIGN)/spec.toml -o $@
+
 # Schematic from the sizing file, written into the build beside a copy of the
 # symbol, so that signoff can compare it with the committed view
 schematic: $(BUILD)/pcf_ota.sch
@@ -46,7 +54,9 @@ $(BUILD)/pcf_ota.sch: $(DESIGN)/sizing.toml $(DESIGN)/pcf_ota.sym $(SOURCES) bui
 	cp $(DESIGN)/pcf_ota.sym $(BUILD)/pcf_ota.sym
 
 # Renew the committed views after a change of sizing
-views: $(BUILD)/pcf_ota.sch $(BUILD)/pcf_ota.gds
+views: $(BUILD)/sizing.toml
+	cp $(BUILD)/sizing.toml $(DESIGN)/sizing.toml
+	$(MAKE) $(BUILD)/pcf_ota.sch $(BUILD)/pcf_ota.gds
 	cp $(BUILD)/pcf_ota.sch $(DESIGN)/pcf_ota.sch
 	cp $(BUILD)/pcf_ota.lef $(DESIGN)/pcf_ota.lef
 

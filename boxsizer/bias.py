@@ -34,25 +34,26 @@ def clip(device, vds, vsb):
     return held_vds, held_vsb, moved
 
 
-def solve_current(device, l_um, id_per_um, vds, vsb):
+def solve_current(device, l_um, id_per_um, vds, vsb, finger_um):
     """VGS for a current density, held inside the table's current range; also where it had to be held."""
     vds, vsb, moved = clip(device, vds, vsb)
-    vgs, held = device.vgs_for_current(l_um, id_per_um, vds, vsb, held=True)
+    vgs, held = device.vgs_for_current(l_um, id_per_um, vds, vsb, held=True, finger_um=finger_um)
     return vgs, moved | held
 
 
-def diode(device, l_um, id_per_um, start):
+def diode(device, l_um, id_per_um, start, finger_um):
     """Gate-drain voltage of a diode-connected device at a current density."""
     voltage, moved = start, False
     for _ in range(ITERATIONS):
-        voltage, moved = solve_current(device, l_um, id_per_um, voltage, 0.0 * voltage)
+        voltage, moved = solve_current(device, l_um, id_per_um, voltage, 0.0 * voltage, finger_um)
     return voltage, moved
 
 
 def operating_point(table_set, corner, sizes, ibias, vdd, vicm):
     """Solve the balanced operating point of pcf_ota at one corner.
 
-    sizes maps each group to (w_um, l_um) of one device, as numbers or arrays of candidates; ibias is
+    sizes maps each group to (w_um, l_um) or (w_um, l_um, finger_um) of one device, as numbers or
+    arrays of candidates, the finger width being the tables' own where it is left out; ibias is
     the reference current in A. Voltages are in V, currents in A, small-signal values in S and F.
     The halves of each load pair must have the same length.
     """
@@ -61,11 +62,29 @@ def operating_point(table_set, corner, sizes, ibias, vdd, vicm):
     kind = {group: nmos if model == "sg13_hv_nmos" else pmos for group, (model, _) in PCF_OTA_GROUPS.items()}
     w = {group: np.asarray(sizes[group][0], dtype=float) for group in PCF_OTA_GROUPS}
     l = {group: np.asarray(sizes[group][1], dtype=float) for group in PCF_OTA_GROUPS}
+    finger = {group: np.asarray(sizes[group][2] if len(sizes[group]) > 2 else tables.FINGER_WIDTH_UM, dtype=float)
+              for group in PCF_OTA_GROUPS}
     shape = np.broadcast_shapes(*(w[g].shape for g in w), *(l[g].shape for g in l), np.shape(ibias))
     off_grid = np.zeros(shape, dtype=bool)
 
+    # Hold every length and finger width on the tables, and mark the candidates that needed it
+    for group in PCF_OTA_GROUPS:
+        lengths = kind[group].lengths
+        held = np.clip(l[group], lengths[0], lengths[-1])
+        off_grid |= np.abs(held - l[group]) > 1e-9
+        l[group] = held
+        widest, narrowest = 1 / kind[group].inverse_fingers[0], 1 / kind[group].inverse_fingers[-1]
+        held = np.clip(finger[group], narrowest, widest)
+        off_grid |= np.abs(held - finger[group]) > 1e-9
+        finger[group] = held
+
+    # Both halves of a load pair see the same VGS, so they are solved as one device whose
+    # finger width gives the width-weighted mean of their 1/(finger width)
+    for pair, first, second in (("load1", "load1a", "load1b"), ("load2", "load2a", "load2b")):
+        finger[pair] = (w[first] + w[second]) / (w[first] / finger[first] + w[second] / finger[second])
+
     # Reference diode MB1
-    vref, moved = diode(pmos, l["ref"], ibias / w["ref"], np.full(shape, 1.0))
+    vref, moved = diode(pmos, l["ref"], ibias / w["ref"], np.full(shape, 1.0), finger["ref"])
     off_grid |= moved
 
     # Start from the hand sizing's nodes and sweep the branches until they settle
@@ -76,23 +95,23 @@ def operating_point(table_set, corner, sizes, ibias, vdd, vicm):
         current = {}
         for group, drain in (("tail1", node["tail1"]), ("tail2", node["tail2"]), ("casbias", node["vcas"])):
             vds, vsb, moved = clip(pmos, vdd - drain, 0.0 * drain)
-            current[group] = w[group] * pmos.at(l[group], vref, vds, vsb, ("id",))["id"]
+            current[group] = w[group] * pmos.at(l[group], vref, vds, vsb, ("id",), finger_um=finger[group])["id"]
             moved_now |= moved
 
         # Both halves of a load pair see the same VGS and VDS while the outputs are balanced
-        for name, group, drawn in (("vcas", "casdiode", current["casbias"] / w["casdiode"]),
-                                   ("n1", "load1a", current["tail1"] / 2 / (w["load1a"] + w["load1b"])),
-                                   ("out", "load2a", current["tail2"] / 2 / (w["load2a"] + w["load2b"]))):
-            node[name], moved = solve_current(nmos, l[group], drawn, node[name], 0.0 * vref)
+        for name, group, pair, drawn in (("vcas", "casdiode", "casdiode", current["casbias"] / w["casdiode"]),
+                                         ("n1", "load1a", "load1", current["tail1"] / 2 / (w["load1a"] + w["load1b"])),
+                                         ("out", "load2a", "load2", current["tail2"] / 2 / (w["load2a"] + w["load2b"]))):
+            node[name], moved = solve_current(nmos, l[group], drawn, node[name], 0.0 * vref, finger[pair])
             moved_now |= moved
 
-        vsg, moved = solve_current(pmos, l["pair"], current["tail1"] / 2 / w["pair"], node["tail1"] - node["n1"], vdd - node["tail1"])
+        vsg, moved = solve_current(pmos, l["pair"], current["tail1"] / 2 / w["pair"], node["tail1"] - node["n1"], vdd - node["tail1"], finger["pair"])
         node["tail1"] = vicm + vsg
         moved_now |= moved
-        vsg, moved = solve_current(pmos, l["driver"], current["tail2"] / 2 / w["driver"], node["tail2"] - node["n3"], vdd - node["tail2"])
+        vsg, moved = solve_current(pmos, l["driver"], current["tail2"] / 2 / w["driver"], node["tail2"] - node["n3"], vdd - node["tail2"], finger["driver"])
         node["tail2"] = node["n1"] + vsg
         moved_now |= moved
-        vsg, moved = solve_current(pmos, l["cascode"], current["tail2"] / 2 / w["cascode"], node["n3"] - node["out"], vdd - node["n3"])
+        vsg, moved = solve_current(pmos, l["cascode"], current["tail2"] / 2 / w["cascode"], node["n3"] - node["out"], vdd - node["n3"], finger["cascode"])
         node["n3"] = node["vcas"] + vsg
         moved_now |= moved
     off_grid |= moved_now
@@ -121,9 +140,9 @@ def operating_point(table_set, corner, sizes, ibias, vdd, vicm):
         held_vds, held_vsb, moved = clip(device, vds, vsb)
         held_vgs = np.clip(vgs, device.vgs[0], device.vgs[-1])
         off_grid |= moved | (np.abs(held_vgs - vgs) > 1e-3)
-        values = device.at(l[group], held_vgs, held_vds, held_vsb)
+        values = device.at(l[group], held_vgs, held_vds, held_vsb, finger_um=finger[group])
         scaled = {q: v if q in tables.BIAS_QUANTITIES else v * w[group] for q, v in values.items()}
-        devices[group] = scaled | {"vgs": vgs, "vds": vds, "vsb": vsb}
+        devices[group] = scaled | {"vgs": vgs, "vds": vds, "vsb": vsb, "finger": finger[group]}
     return OperatingPoint(node, current, devices, off_grid)
 
 
@@ -151,7 +170,7 @@ def mismatch_parameters():
     return found
 
 
-def gm_sigma(table_set, corner, device, w_um, l_um, vgs, vds, vsb, parameters):
+def gm_sigma(table_set, corner, device, w_um, l_um, vgs, vds, vsb, parameters, finger_um=None):
     """One sigma of gm of one device at a held VGS, from its threshold and mobility mismatch."""
     delvto, factuo = parameters[device]
     area = np.sqrt(np.asarray(w_um) * np.asarray(l_um))
@@ -159,9 +178,12 @@ def gm_sigma(table_set, corner, device, w_um, l_um, vgs, vds, vsb, parameters):
     step = 0.005
     vds, vsb, _ = clip(looked_up, vds, vsb)
     vgs = np.clip(vgs, looked_up.vgs[0] + step, looked_up.vgs[-1] - step)
-    upper = looked_up.at(l_um, vgs + step, vds, vsb, ("gm",))["gm"]
-    lower = looked_up.at(l_um, vgs - step, vds, vsb, ("gm",))["gm"]
-    gm = looked_up.at(l_um, vgs, vds, vsb, ("gm",))["gm"]
+    l_um = np.clip(l_um, looked_up.lengths[0], looked_up.lengths[-1])
+    if finger_um is not None:
+        finger_um = np.clip(finger_um, 1 / looked_up.inverse_fingers[-1], 1 / looked_up.inverse_fingers[0])
+    upper = looked_up.at(l_um, vgs + step, vds, vsb, ("gm",), finger_um=finger_um)["gm"]
+    lower = looked_up.at(l_um, vgs - step, vds, vsb, ("gm",), finger_um=finger_um)["gm"]
+    gm = looked_up.at(l_um, vgs, vds, vsb, ("gm",), finger_um=finger_um)["gm"]
     slope = (upper - lower) / (2 * step) * w_um
     return np.hypot(slope * delvto / area, gm * w_um * factuo / area)
 
@@ -175,8 +197,10 @@ def capacitances(device):
     """
     gate_drain = device["cgd"] + device["cgdol"]
     gate_other = device["cgg"] - device["cgd"] + device["cgsol"]
-    drain_other = np.maximum(device["cdd"] - device["cgd"] + device["cjd"], 0.0)
-    return gate_other, drain_other, gate_drain
+    drain_other = device["cdd"] - device["cgd"] + device["cjd"]
+
+    # Interpolation on a coarse grid can take a small part just below zero
+    return tuple(np.maximum(part, 0.0) for part in (gate_other, drain_other, gate_drain))
 
 
 def small_signal(point):
@@ -184,8 +208,11 @@ def small_signal(point):
 
     gm5 is the part of M5's transconductance that the cascode passes on, because ro5 takes the rest.
 
-    Returns a dict of arrays in S and F: the inputs of the equations (gm1 to gds9b, gmb7),
-    the node capacitances c1 and c2 without Cc or the load, and c3 at the cascode node N3.
+    Returns a dict of arrays in S, F and s: the inputs of the equations (gm1 to gds9b, gmb7),
+    the node capacitances c1 and c2 without Cc or the load, c3 at the cascode node N3, and the
+    transcapacitance delays Cdg/gm of M1 and of the path through M5 and M7. The path takes the
+    delay of the cascode as Cdg/(gm + gmb) of M7, a first-order estimate of the charge that its
+    drain draws when its source moves.
     """
     d = point.devices
     values = {
@@ -199,6 +226,9 @@ def small_signal(point):
         "gm9a": d["load2a"]["gm"], "gds9a": d["load2a"]["gds"],
         "gm9b": d["load2b"]["gm"], "gds9b": d["load2b"]["gds"],
         "gds_tail1": d["tail1"]["gds"], "gds_tail2": d["tail2"]["gds"],
+        "input_delay": np.maximum(d["pair"]["cdg"], 0.0) / d["pair"]["gm"],
+        "driver_delay": (np.maximum(d["driver"]["cdg"], 0.0) / d["driver"]["gm"]
+                         + np.maximum(d["cascode"]["cdg"], 0.0) / (d["cascode"]["gm"] + d["cascode"]["gmb"])),
     }
     gate, drain, miller = {}, {}, {}
     for group in d:

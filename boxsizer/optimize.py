@@ -28,8 +28,10 @@ ROWS = {"bias": ("ref", "tail1", "tail2", "casbias"), "pair": ("pair",), "driver
 # Rows of the specification that the tool holds, by the name the limits give them
 BINDING = ("dc_gain", "gbw", "phase_margin", "supply_current")
 
-# Slack that the polish keeps on every constraint, for the steps of drawing on the grid
+# Slack that the polish keeps on every constraint, for the steps of drawing on the grid, and
+# the rounds it takes
 POLISH_MARGIN = 0.05
+POLISH_ROUNDS = 4
 
 
 class SpecError(ValueError):
@@ -156,6 +158,8 @@ def read_corners(paths, owner):
             if cap not in CAP_SCALE:
                 raise SpecError(path, prefix + "cap", f"{cap!r} is not typical, bcs or wcs")
             vicm = number(entry.get("params", {}), "vicm", path, prefix + "params.")
+            if any(corner.name == name for corner in corners):
+                continue
             corners.append(Corner(name, entry["process"], float(number(entry, "vdd", path, prefix)),
                                   float(number(entry, "temp", path, prefix)), cap, float(vicm)))
     if not corners:
@@ -279,7 +283,7 @@ class Design:
     layout_slack: np.ndarray
 
     def sizes(self):
-        return {group: (self.w[group], self.l[group]) for group in PCF_OTA_GROUPS}
+        return {group: (self.w[group], self.l[group], self.finger[group]) for group in PCF_OTA_GROUPS}
 
     def pick(self, index):
         take = lambda values: {key: np.asarray(value)[index] for key, value in values.items()}
@@ -409,11 +413,12 @@ def evaluate(x, spec, table_set, smooth=False):
         r2 = pcf.r2(values["gds5"], values["gm7"], values["gmb7"], values["gds7"], values["gds9a"], values["gds9b"],
                     values["gm9a"], values["gm9b"])
         pole = (values["gm7"] + values["gmb7"]) / values["c3"]
-        # Rounding a narrow load half to the 5 nm grid moves 1/R1 or 1/R2 by up to half a step.
-        # The gain is held half a step towards the lower resistance and the mismatch limit half a
-        # step towards the higher, so that the window between them always holds a grid point.
-        step = {"r1": values["gm3b"] * GRID_UM / 2 / design.finger["load1b"],
-                "r2": values["gm9b"] * GRID_UM / 2 / design.finger["load2b"]}
+        # Rounding both halves of a load pair to the 5 nm grid moves 1/R1 or 1/R2 by up to half a
+        # step of each. Off the grid, the gain is held that far towards the lower resistance and the
+        # mismatch limit that far towards the higher, so that the window between them holds a grid point.
+        share = GRID_UM / 2 if smooth else 0.0
+        step = {"r1": share * (values["gm3a"] / design.finger["load1a"] + values["gm3b"] / design.finger["load1b"]),
+                "r2": share * (values["gm9a"] / design.finger["load2a"] + values["gm9b"] / design.finger["load2b"])}
         gain = values["gm1"] / (1 / r1 + step["r1"]) * values["gm5"] / (1 / r2 + step["r2"])
         gain_db = np.sign(gain) * 20 * np.log10(np.abs(gain))
         record = {"gain_db": gain_db, "supply_ua": point.currents["supply"] * 1e6, "r1": r1, "r2": r2,
@@ -423,7 +428,7 @@ def evaluate(x, spec, table_set, smooth=False):
         hold("dc_gain", corner.name, (gain_db - limit["dc_gain"] - guard["gain_db"]) / guard["gain_db"])
         for load in spec.loads_pf:
             numerator, denominator = pcf.polynomials_many(values["gm1"], r1, values["c1"], values["gm5"], r2, c2, cc,
-                                                          load * 1e-12, pole)
+                                                          load * 1e-12, pole, values["input_delay"], values["driver_delay"])
             gbw_hz, margin = pcf.loop_figures_many(numerator, denominator)
             record[f"gbw_mhz_{load:g}p"] = gbw_hz / 1e6
             record[f"pm_deg_{load:g}p"] = margin
@@ -445,7 +450,7 @@ def evaluate(x, spec, table_set, smooth=False):
         for stage, first, second, conductance in (("r1", "load1a", "load1b", 1 / r1), ("r2", "load2a", "load2b", 1 / r2)):
             spread = np.hypot(*(bias.gm_sigma(table_set, corner.name, PCF_OTA_GROUPS[g][0], design.w[g], design.l[g],
                                               point.devices[g]["vgs"], point.devices[g]["vds"], point.devices[g]["vsb"],
-                                              mismatch) for g in (first, second)))
+                                              mismatch, design.finger[g]) for g in (first, second)))
             shifted[stage] = conductance - spec.mismatch_sigma * spread - step[stage]
             hold(f"mismatch:{stage}", corner.name, shifted[stage] / np.abs(conductance))
         worst_r1 = 1 / np.maximum(shifted["r1"], 1e-12)
@@ -532,11 +537,20 @@ def size(spec, table_set, report=print):
     searched = evaluate(best[None, :], spec, table_set)
     report(f"size: search ended at {searched.area_um2[0]:.0f} um2 with {int(np.sum(searched.slack[0] < 0))} constraints missed")
 
-    polished = polish(best, spec, table_set, area_scale, report)
-    if polished is not None:
-        repaired = repair(polished, spec, table_set, report)
-        if repaired is not None:
-            best = repaired
+    # Polish in rounds, each in a box around the last sizing that held on the grid
+    rounds = POLISH_ROUNDS if spec.polish_iterations else 0
+    area = searched.area_um2[0] if np.all(searched.slack[0] >= 0) else np.inf
+    for number in range(1, rounds + 1):
+        report(f"size: SLSQP polish, round {number} of {rounds}, at most {spec.polish_iterations // rounds} iterations")
+        polished = polish(best, spec, table_set, area_scale, report, spec.polish_iterations // rounds)
+        repaired = repair(polished, spec, table_set, report) if polished is not None else None
+        if repaired is None:
+            break
+        repaired_area = evaluate(repaired[None, :], spec, table_set).area_um2[0]
+        if repaired_area >= area:
+            report("size: the round gained no area, so polishing stops")
+            break
+        best, area = repaired, repaired_area
     evaluation = evaluate(best[None, :], spec, table_set)
     if np.all(evaluation.slack[0] >= 0):
         report(f"size: {evaluation.area_um2[0]:.0f} um2 of gate and capacitor area meets every constraint, "
@@ -571,12 +585,21 @@ def repair(candidate, spec, table_set, report, reach=4):
     return trials[chosen]
 
 
-def polish(start, spec, table_set, area_scale, report):
-    """SLSQP on the continuous variables from start, the finger counts held; None where it fails."""
+def polish(start, spec, table_set, area_scale, report, iterations, reach=0.25):
+    """SLSQP on the continuous variables in a box around start, the finger counts held.
+
+    The box keeps each width, length and side within a factor 1 + reach of start, and each ratio
+    within reach of its room to one, because far from start the finite-difference gradients of the
+    tables lead SLSQP out of the feasible region. Returns None where SLSQP fails.
+    """
     free = ~INTEGER
     low = np.array([b for _, b, _ in VARIABLES], dtype=float)
     high = np.array([b for _, _, b in VARIABLES], dtype=float)
-    span = high - low
+    ratio = np.array([name.endswith("_ratio") for name in NAMES])
+    room = np.where(ratio, reach * (1 - start), start * reach)
+    low = np.maximum(low, np.where(ratio, start - room, start / (1 + reach)))
+    high = np.minimum(high, np.where(ratio, start + room, start * (1 + reach)))
+    span = np.where(high > low, high - low, 1.0)
     step = 1e-3
 
     def full(z):
@@ -605,16 +628,15 @@ def polish(start, spec, table_set, area_scale, report):
     labels = evaluate(start[None, :], spec, table_set, smooth=True).labels
     smooth_columns = np.array([name != "tables" for name, _, _ in labels])
 
-    report(f"size: SLSQP polish, at most {spec.polish_iterations} iterations")
     z0 = (start[free] - low[free]) / span[free]
     try:
         result = scipy_optimize.minimize(
             lambda z: both(z)[0], z0, jac=lambda z: both(z)[1], method="SLSQP", bounds=[(0.0, 1.0)] * len(z0),
             constraints=[{"type": "ineq", "fun": lambda z: both(z)[2][smooth_columns] - POLISH_MARGIN,
                           "jac": lambda z: both(z)[3][smooth_columns]}],
-            options={"maxiter": spec.polish_iterations, "ftol": 1e-6})
+            options={"maxiter": iterations, "ftol": 1e-6})
     except (ValueError, tables.TableError, pcf.PcfError) as error:
-        report(f"size: SLSQP stopped ({error}); the search result stands")
+        report(f"size: SLSQP stopped ({error})")
         return None
     report(f"size: SLSQP {result.message.lower()} after {result.nit} iterations")
     return full(np.clip(result.x, 0.0, 1.0))

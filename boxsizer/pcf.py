@@ -205,7 +205,7 @@ def meets_bound(c2, cload, cc, gm5, r1):
 # Transfer function (16) with the cascode node
 
 @checked
-def polynomials(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole=math.inf):
+def polynomials(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole=math.inf, input_delay=0.0, driver_delay=0.0):
     """Numerator and denominator of (16) in ascending powers of s, with the cascode node added.
 
     The cascode node N3 delays the current of M5 by 1/(1 + s tau), tau being
@@ -214,29 +214,40 @@ def polynomials(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole=math.inf):
     N(s) = A0 (1 + (s/z)(1 + s tau)) and
     D(s) = (1 + s tau)(1 + alpha s + beta s^2) + tau gm5 R1 R2 Cc s^2,
     with z = gm5/Cc. With no cascode pole this is exactly (16).
+
+    input_delay and driver_delay are the transcapacitances of M1 and M5 over their gm (Cdg/gm).
+    The drain current of each then follows gm (1 - s Cdg/gm), a right-half-plane zero that
+    (16) leaves out. Both default to zero, which gives the form above.
     """
-    numerator, denominator = coefficients(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole)
+    numerator, denominator = coefficients(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole, input_delay, driver_delay)
     return np.trim_zeros(np.array(numerator), "b"), np.trim_zeros(np.array(denominator), "b")
 
 
-def coefficients(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole):
+def coefficients(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole, input_delay=0.0, driver_delay=0.0):
     """Coefficients of the numerator and denominator of (16) with the cascode node, as lists."""
     if np.any(np.asarray(cascode_pole) <= 0):
         raise PcfError(f"cascode_pole must be above zero, not {cascode_pole!r}")
     if np.any(np.asarray(gm5) == 0):
         raise PcfError("gm5 must be above zero")
+    if np.any(np.asarray(input_delay) < 0) or np.any(np.asarray(driver_delay) < 0):
+        raise PcfError("input_delay and driver_delay can't be negative")
     tau = 1 / cascode_pole
     gain = dc_gain(gm1, r1, gm5, r2)
     a = alpha(gm5, r1, c1, r2, c2, cc, cload)
     b = beta(r1, c1, r2, c2, cc, cload)
-    numerator = [gain, gain * cc / gm5, gain * tau * cc / gm5]
-    denominator = [1.0 + 0 * a, a + tau, b + tau * a + tau * gm5 * r1 * r2 * cc, tau * b]
+
+    # gm5 (1 - s t5)/(1 + s tau) in place of gm5 in (14), multiplied through by (1 + s tau)
+    numerator = [gain, gain * (cc / gm5 - driver_delay), gain * tau * cc / gm5, 0.0 * gain]
+    denominator = [1.0 + 0 * a, a + tau, b + tau * a + tau * gm5 * r1 * r2 * cc + gm5 * r1 * r2 * cc * driver_delay, tau * b]
+
+    # gm1 (1 - s t1) scales the whole gain
+    numerator = [numerator[0]] + [numerator[i] - input_delay * numerator[i - 1] for i in range(1, 4)]
     return numerator, denominator
 
 
-def transfer(s, gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole=math.inf):
+def transfer(s, gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole=math.inf, input_delay=0.0, driver_delay=0.0):
     """Differential gain Vod/Vid at the complex frequency s in rad/s, (16) with the cascode node."""
-    numerator, denominator = polynomials(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole)
+    numerator, denominator = polynomials(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole, input_delay, driver_delay)
     s = np.asarray(s, dtype=complex)
     return np.polynomial.polynomial.polyval(s, numerator) / np.polynomial.polynomial.polyval(s, denominator)
 
@@ -411,9 +422,10 @@ def is_stable(values, cload):
 
 # Many candidates at once
 
-def polynomials_many(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole):
-    """Numerators (N, 3) and denominators (N, 4) of (16) with the cascode node, for arrays of values."""
-    values = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole)))
+def polynomials_many(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole, input_delay=0.0, driver_delay=0.0):
+    """Numerators (N, 4) and denominators (N, 4) of (16) with the cascode node, for arrays of values."""
+    values = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in
+                                   (gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole, input_delay, driver_delay)))
     numerator, denominator = coefficients(*(np.array(v) for v in values))
     return np.stack(numerator, axis=-1), np.stack(denominator, axis=-1)
 
@@ -421,17 +433,23 @@ def polynomials_many(gm1, r1, c1, gm5, r2, c2, cc, cload, cascode_pole):
 def roots_many(coefficients):
     """Roots of polynomials given in ascending powers along the last axis, as (N, degree) complex.
 
-    A leading coefficient of zero drops the degree by one and gives an infinite root.
+    Where the top coefficients are zero the degree drops, and the missing roots are infinite.
     """
     coefficients = np.asarray(coefficients, dtype=float)
     degree = coefficients.shape[-1] - 1
-    leading = coefficients[..., -1]
-    safe = np.where(leading == 0, 1.0, leading)
-    companion = np.zeros(coefficients.shape[:-1] + (degree, degree))
-    companion[..., 0, :] = -coefficients[..., -2::-1] / safe[..., None]
-    companion[..., np.arange(1, degree), np.arange(degree - 1)] = 1.0
-    roots = np.linalg.eigvals(companion).astype(complex)
-    return np.where((leading == 0)[..., None], np.inf, roots)
+    flat = coefficients.reshape(-1, degree + 1)
+    roots = np.full((flat.shape[0], degree), np.inf, dtype=complex)
+    nonzero = flat != 0
+    effective = np.where(nonzero.any(axis=-1), degree - np.argmax(nonzero[:, ::-1], axis=-1), 0)
+    for order in range(1, degree + 1):
+        rows = np.nonzero(effective == order)[0]
+        if not rows.size:
+            continue
+        companion = np.zeros((rows.size, order, order))
+        companion[:, 0, :] = -flat[rows, order - 1::-1] / flat[rows, order, None]
+        companion[:, np.arange(1, order), np.arange(order - 1)] = 1.0
+        roots[rows, :order] = np.linalg.eigvals(companion)
+    return roots.reshape(coefficients.shape[:-1] + (degree,))
 
 
 def loop_figures_many(numerator, denominator):
@@ -440,7 +458,8 @@ def loop_figures_many(numerator, denominator):
     A gain that never falls through unity gets a GBW of zero and a margin of -180 degrees.
     """
     numerator, denominator = np.asarray(numerator, dtype=float), np.asarray(denominator, dtype=float)
-    n0, n1, n2 = (numerator[..., i] for i in range(3))
+    numerator = np.concatenate([numerator, np.zeros(numerator.shape[:-1] + (4 - numerator.shape[-1],))], axis=-1)
+    n0, n1, n2, n3 = (numerator[..., i] for i in range(4))
     d0, d1, d2, d3 = (denominator[..., i] for i in range(4))
 
     # |N(jw)|^2 - |D(jw)|^2 in u = (w/k)^2, with k near the crossing so the cubic is well conditioned
@@ -449,8 +468,8 @@ def loop_figures_many(numerator, denominator):
     k2 = k ** 2
     cubic = np.stack([n0 ** 2 - d0 ** 2,
                       (n1 ** 2 - 2 * n0 * n2 - d1 ** 2 + 2 * d0 * d2) * k2,
-                      (n2 ** 2 - d2 ** 2 + 2 * d1 * d3) * k2 ** 2,
-                      -(d3 ** 2) * k2 ** 3], axis=-1)
+                      (n2 ** 2 - 2 * n1 * n3 - d2 ** 2 + 2 * d1 * d3) * k2 ** 2,
+                      (n3 ** 2 - d3 ** 2) * k2 ** 3], axis=-1)
     cubic = cubic / np.max(np.abs(cubic), axis=-1, keepdims=True)
     roots = roots_many(cubic)
     real = np.abs(roots.imag) <= 1e-9 * np.abs(roots)
@@ -462,7 +481,8 @@ def loop_figures_many(numerator, denominator):
     with np.errstate(invalid="ignore"):
         gbw = np.where(np.all(np.isnan(falling), axis=-1), 0.0, np.nanmin(np.where(np.isnan(falling), np.inf, falling), axis=-1))
 
-    # Phase at every crossing, counted from the low-frequency gain
+    # Phase at every crossing, counted from the low-frequency gain. Trailing zero coefficients
+    # of the numerator give infinite roots, which turn no phase.
     zeros = roots_many(numerator)
     poles = roots_many(denominator)
 

@@ -16,7 +16,7 @@ from .sizing import KIT, MIN_LENGTH_UM
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 # Operating-point parameters of the PSP instance, in the order of the table
-QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdb", "csb", "cjd", "cjs", "cgsol", "cgdol",
+QUANTITIES = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb", "csb", "cjd", "cjs", "cgsol", "cgdol",
               "vth", "vdsat", "sid", "sfl")
 PSP_NAMES = {"id": "ids", "vdsat": "vdss"}
 
@@ -29,6 +29,11 @@ BIAS_QUANTITIES = ("vth", "vdsat")
 # Quantities that grow exponentially below threshold, interpolated in their logarithm
 LOG_QUANTITIES = ("id", "gm", "gmb", "gds", "sid", "sfl")
 TINY = 1e-38
+
+# Finger widths of the width correction, each swept at a few VSB beside the main table
+OTHER_FINGERS_UM = (2.0, 10.0)
+FINGER_VSB = (0.0, 1.35, 2.7)
+FINGER_QUANTITIES = ("id", "gm", "gds")
 
 LENGTHS_UM = (0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.5, 8.0, 10.0, 12.5, 16.0)
 FINGER_WIDTH_UM = 5.0
@@ -43,6 +48,7 @@ class Grid:
     vgs: tuple = (0.0, 3.6, 0.05)
     vds: tuple = (0.1, 3.6, 0.1)
     vsb: tuple = tuple(round(0.15 * step, 2) for step in range(19))
+    finger_vsb: tuple = FINGER_VSB
 
     def lengths(self, device):
         return tuple(l for l in self.lengths_um if l >= MIN_LENGTH_UM[device] - 1e-9)
@@ -53,7 +59,8 @@ class Grid:
 
 
 # A small grid for the slice of the unit tests
-SLICE_GRID = Grid(lengths_um=(0.4, 0.45, 1.0, 10.0), vgs=(0.0, 3.6, 0.2), vds=(0.1, 3.4, 0.3), vsb=(0.0, 0.6))
+SLICE_GRID = Grid(lengths_um=(0.4, 0.45, 1.0, 10.0), vgs=(0.0, 3.6, 0.2), vds=(0.1, 3.4, 0.3), vsb=(0.0, 0.9, 1.8, 2.7),
+                  finger_vsb=(0.0, 2.7))
 SLICE_CORNERS = ("tt",)
 
 
@@ -138,6 +145,17 @@ def sweep_deck(corner, grid):
         lines += [f"alter Vsb dc = {vsb:g}",
                   f"dc Vgs {vgs[0]:g} {vgs[1]:g} {vgs[2]:g} Vds {vds[0]:g} {vds[1]:g} {vds[2]:g}",
                   f"write sweep{index}.raw", f"echo progress: sweep {index + 1} of {len(grid.vsb)} done at VSB {vsb:g} V"]
+
+    # Sweep again with every finger narrower or wider, for the width correction
+    for width in OTHER_FINGERS_UM:
+        for device in DEVICES:
+            for index, _ in enumerate(grid.lengths(device)):
+                lines.append(f"alter @n.{instance(device, index)}.n{device}[w] = {width * FINGERS * 1e-6:g}")
+        for index, vsb in enumerate(grid.finger_vsb):
+            lines += [f"alter Vsb dc = {vsb:g}",
+                      f"dc Vgs {vgs[0]:g} {vgs[1]:g} {vgs[2]:g} Vds {vds[0]:g} {vds[1]:g} {vds[2]:g}",
+                      f"write finger{width:g}_{index}.raw",
+                      f"echo progress: fingers of {width:g} um, sweep {index + 1} of {len(grid.finger_vsb)} done at VSB {vsb:g} V"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -175,6 +193,12 @@ def read_raw(path):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
+def check_sweep(raw, vgs, vds, vsb, where):
+    for name, expected in (("v(g)", np.tile(vgs, len(vds))), ("v(d)", np.repeat(vds, len(vgs))), ("v(sb)", np.full(vgs.size * vds.size, vsb))):
+        if name not in raw or raw[name].size != expected.size or not np.allclose(raw[name], expected, atol=1e-6):
+            raise TableError(f"{where} does not follow the grid in {name}")
+
+
 def build_corner(corner, grid, folder, about):
     """Run one corner's sweep in one ngspice process and write its table file; return (seconds, peak MB)."""
     run_folder = Path(folder, f"run_{corner.key}")
@@ -187,7 +211,12 @@ def build_corner(corner, grid, folder, about):
     vgs, vds = Grid.steps(*grid.vgs), Grid.steps(*grid.vds)
     arrays = {"about": np.array(about), "process": np.array(corner.process), "temp": np.array(corner.temp),
               "finger_width_um": np.array(FINGER_WIDTH_UM), "fingers": np.array(FINGERS),
-              "vgs": vgs, "vds": vds, "vsb": np.array(grid.vsb, dtype=float)}
+              "vgs": vgs, "vds": vds, "vsb": np.array(grid.vsb, dtype=float),
+              "other_fingers_um": np.array(OTHER_FINGERS_UM), "finger_vsb": np.array(grid.finger_vsb, dtype=float)}
+    for device in DEVICES:
+        for quantity in FINGER_QUANTITIES:
+            arrays[f"{device}/fingers/{quantity}"] = np.empty(
+                (len(OTHER_FINGERS_UM), len(grid.lengths(device)), len(grid.finger_vsb), len(vds), len(vgs)), dtype=np.float32)
     for device in DEVICES:
         arrays[f"{device}/l_um"] = np.array(grid.lengths(device))
         for quantity in QUANTITIES:
@@ -197,9 +226,7 @@ def build_corner(corner, grid, folder, about):
     for sweep, vsb in enumerate(grid.vsb):
         raw = read_raw(run_folder / f"sweep{sweep}.raw")
         shape = (len(vds), len(vgs))
-        for name, expected in (("v(g)", np.tile(vgs, len(vds))), ("v(d)", np.repeat(vds, len(vgs))), ("v(sb)", np.full(vgs.size * vds.size, vsb))):
-            if name not in raw or raw[name].size != expected.size or not np.allclose(raw[name], expected, atol=1e-6):
-                raise TableError(f"{deck}: sweep {sweep} does not follow the grid in {name}")
+        check_sweep(raw, vgs, vds, vsb, f"{deck}: sweep {sweep}")
         for device in DEVICES:
             for index in range(len(grid.lengths(device))):
                 for quantity in QUANTITIES:
@@ -211,6 +238,21 @@ def build_corner(corner, grid, folder, about):
                         values = np.abs(values)
                     arrays[f"{device}/{quantity}"][index, sweep] = values
         (run_folder / f"sweep{sweep}.raw").unlink()
+
+    # The same for the other finger widths, at their own VSB
+    for which, width in enumerate(OTHER_FINGERS_UM):
+        for sweep, vsb in enumerate(grid.finger_vsb):
+            path = run_folder / f"finger{width:g}_{sweep}.raw"
+            raw = read_raw(path)
+            check_sweep(raw, vgs, vds, vsb, f"{deck}: fingers of {width:g} um, sweep {sweep}")
+            for device in DEVICES:
+                for index in range(len(grid.lengths(device))):
+                    for quantity in FINGER_QUANTITIES:
+                        key = f"@n.{instance(device, index)}.n{device}[{PSP_NAMES.get(quantity, quantity)}]"
+                        if key not in raw:
+                            raise TableError(f"{deck}: ngspice saved no {key} with fingers of {width:g} um")
+                        arrays[f"{device}/fingers/{quantity}"][which, index, sweep] = np.abs(raw[key].reshape(len(vds), len(vgs)))
+            path.unlink()
 
     for key, values in arrays.items():
         if values.dtype.kind == "f" and not np.all(np.isfinite(values)):
@@ -332,7 +374,7 @@ class Tables:
             raise TableError(f"{path}: no such file; run `make tables` first") from None
         except (ValueError, OSError, EOFError) as error:
             raise TableError(f"{path}: not a table file ({error})") from None
-        for key in ("vgs", "vds", "vsb", "finger_width_um", "fingers"):
+        for key in ("vgs", "vds", "vsb", "finger_width_um", "fingers", "other_fingers_um", "finger_vsb"):
             if key not in arrays:
                 raise TableError(f"{path}: has no {key}")
         for device in DEVICES:
@@ -343,6 +385,13 @@ class Tables:
             for quantity in QUANTITIES:
                 if arrays[f"{device}/{quantity}"].shape != expected:
                     raise TableError(f"{path}: {device}/{quantity} has shape {arrays[f'{device}/{quantity}'].shape}, not {expected}")
+            expected = (arrays["other_fingers_um"].size, expected[0], arrays["finger_vsb"].size) + expected[2:]
+            for quantity in FINGER_QUANTITIES:
+                key = f"{device}/fingers/{quantity}"
+                if key not in arrays:
+                    raise TableError(f"{path}: has no {key}")
+                if arrays[key].shape != expected:
+                    raise TableError(f"{path}: {key} has shape {arrays[key].shape}, not {expected}")
         return arrays
 
     def column(self, device, corner, l_um, vds, vsb):
@@ -491,6 +540,65 @@ class Device:
         self.stack = np.ascontiguousarray(np.stack([self.data[q] for q in QUANTITIES], axis=-1))
         self.position = {q: i for i, q in enumerate(QUANTITIES)}
 
+        # Width correction: log of each quantity per width at another finger width over the
+        # same at the table's own, in 1/(finger width), with the table's own width as zero
+        own = float(table["finger_width_um"])
+        others = table["other_fingers_um"].astype(float)
+        self.finger_vsb = table["finger_vsb"].astype(float)
+        rows = [int(np.argmin(np.abs(self.vsb - v))) for v in self.finger_vsb]
+        if any(abs(self.vsb[row] - v) > 1e-6 for row, v in zip(rows, self.finger_vsb)):
+            raise TableError(f"corner {corner}: the VSB of the width correction is not on the table's VSB grid")
+        order = np.argsort(1 / np.append(others, own))
+        self.inverse_fingers = (1 / np.append(others, own))[order]
+        corrections = []
+        for quantity in FINGER_QUANTITIES:
+            other = np.log(np.maximum(table[f"{device}/fingers/{quantity}"].astype(float), TINY))
+            other -= np.log(others * int(table["fingers"]))[:, None, None, None, None]
+            base = self.data[quantity][:, rows]
+            stacked = np.concatenate([other - base[None], np.zeros((1,) + base.shape)], axis=0)
+            corrections.append(stacked[order])
+        self.correction = np.ascontiguousarray(np.stack(corrections, axis=-1))
+
+    def finger_weights(self, finger_um):
+        """Weights of the width-correction nodes for arrays of finger widths, linear in 1/width."""
+        finger_um = np.asarray(finger_um, dtype=float)
+        inverse = 1 / np.where(finger_um > 0, finger_um, np.nan)
+        low, high = self.inverse_fingers[0], self.inverse_fingers[-1]
+        bad = ~np.isfinite(inverse) | (inverse < low * (1 - 1e-9)) | (inverse > high * (1 + 1e-9))
+        if bad.any():
+            raise TableError(f"finger width = {finger_um[bad].flat[0]:g} um lies outside the table's range "
+                             f"{1 / high:g} to {1 / low:g} um")
+        inverse = np.clip(inverse, low, high)
+        weights = np.zeros(inverse.shape + (len(self.inverse_fingers),))
+        node = np.clip(np.searchsorted(self.inverse_fingers, inverse, side="right") - 1, 0, len(self.inverse_fingers) - 2)
+        left, right = self.inverse_fingers[node], self.inverse_fingers[node + 1]
+        share = (inverse - left) / (right - left)
+        np.put_along_axis(weights, node[..., None], (1 - share)[..., None], axis=-1)
+        np.put_along_axis(weights, node[..., None] + 1, share[..., None], axis=-1)
+        return weights
+
+    def corrections(self, l_um, vds, vsb, finger_um, vgs=None):
+        """Log corrections of id, gm and gds for a finger width, at one VGS or over the VGS axis."""
+        l_um, vds, vsb, finger_um = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb, finger_um)))
+        f_weights = self.finger_weights(finger_um)
+        along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
+        along_b, b_weights = stencils(self.finger_vsb, np.clip(vsb, self.finger_vsb[0], self.finger_vsb[-1]), "VSB")
+        along_d, d_weights = stencils(self.vds, vds, "VDS")
+        fi = np.arange(f_weights.shape[-1])[:, None, None, None]
+        li = (along_l[..., None] + np.arange(l_weights.shape[-1]))[..., None, :, None, None]
+        bi = (along_b[..., None] + np.arange(b_weights.shape[-1]))[..., None, None, :, None]
+        di = (along_d[..., None] + np.arange(d_weights.shape[-1]))[..., None, None, None, :]
+        weights = (f_weights[..., :, None, None, None] * l_weights[..., None, :, None, None]
+                   * b_weights[..., None, None, :, None] * d_weights[..., None, None, None, :])
+        if vgs is None:
+            block = self.correction[fi, li, bi, di]
+            return np.einsum("...fijk,...fijkvq->...vq", weights, block)
+        along_g, g_weights = stencils(self.vgs, vgs, "VGS")
+        gi = (along_g[..., None] + np.arange(g_weights.shape[-1]))[..., None, None, None, None, :]
+        block = self.correction[fi[..., None], li[..., None], bi[..., None], di[..., None], gi]
+        weights = weights[..., None] * g_weights[..., None, None, None, None, :]
+        return np.einsum("...fijkv,...fijkvq->...q", weights, block)
+
     def log_lengths_of(self, l_um):
         l_um = np.asarray(l_um, dtype=float)
         bad = ~np.isfinite(l_um) | (l_um < self.lengths[0] * (1 - 1e-9)) | (l_um > self.lengths[-1] * (1 + 1e-9))
@@ -510,8 +618,18 @@ class Device:
         weights = l_weights[..., :, None, None] * b_weights[..., None, :, None] * d_weights[..., None, None, :]
         return {q: np.einsum("...ijk,...ijkv->...v", weights, self.data[q][li, bi, di]) for q in quantities}
 
-    def at(self, l_um, vgs, vds, vsb, quantities=QUANTITIES):
-        """Quantities at arrays of L, VGS, VDS and VSB, per um of width (log quantities as values)."""
+    def at(self, l_um, vgs, vds, vsb, quantities=QUANTITIES, finger_um=None):
+        """Quantities at arrays of L, VGS, VDS and VSB, per um of width (log quantities as values).
+
+        finger_um, where given, corrects id, gm and gds for fingers of that width.
+        """
+        if finger_um is not None:
+            result = self.at(l_um, vgs, vds, vsb, quantities)
+            shift = self.corrections(l_um, vds, vsb, finger_um, vgs=vgs)
+            for index, quantity in enumerate(FINGER_QUANTITIES):
+                if quantity in result:
+                    result[quantity] = result[quantity] * np.exp(shift[..., index])
+            return result
         l_um, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vgs, vds, vsb)))
         along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
         along_b, b_weights = stencils(self.vsb, vsb, "VSB")
@@ -533,7 +651,7 @@ class Device:
             values = {quantity: stacked[..., self.position[quantity]] for quantity in quantities}
         return {q: np.exp(v) if q in LOG_QUANTITIES else v for q, v in values.items()}
 
-    def vgs_for_current(self, l_um, id_per_um, vds, vsb, held=False):
+    def vgs_for_current(self, l_um, id_per_um, vds, vsb, held=False, finger_um=None):
         """VGS at which the drain current per um of width is id_per_um, for arrays of biases.
 
         held keeps a current outside the table's range at the range's end and returns (VGS, where
@@ -543,6 +661,8 @@ class Device:
             target = np.log(np.asarray(id_per_um, dtype=float))
         l_um, vds, vsb, target = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb)), target)
         column = self.columns(l_um, vds, vsb, ("id",))["id"]
+        if finger_um is not None:
+            column = column + self.corrections(l_um, vds, vsb, finger_um)[..., FINGER_QUANTITIES.index("id")]
         low, high = column[..., 0], column[..., -1]
         bad = ~np.isfinite(target) | (target < low) | (target > high)
         if held:

@@ -39,8 +39,10 @@ amplifier with positive capacitive feedback compensation*.
      - The ac bench is tested on a macromodel with negative first-stage gain
        in ``tests/test_ac_bench.py`` (``test_negative_first_stage_reads_negative``).
        The planted M3b fault is not built yet and stands as
-       boxsizer:fault_m3b_wider. The signed gain of the mc bench is pending
-       under pcf_ota:spec.
+       boxsizer:fault_m3b_wider. The mc bench signs its gain the same way and
+       reads negative on the bistable macromodels in
+       ``tests/test_pcf_benches.py`` (``test_mc_flags_bistable``), and mc_gain
+       runs in ``signoff run``.
    * - 2
      - The Monte Carlo rows cannot see a violated stability bound (24).
      - high
@@ -54,9 +56,13 @@ amplifier with positive capacitive feedback compensation*.
      - ``tests/test_pcf.py`` holds bound (24) at a case just inside and one
        just past it (``test_bound_24_edge``), where the poles of (16) move
        into the right half plane while R1 stays positive, and the failing
-       case of this finding itself (``test_review_case_of_finding_2``). The
-       row mc_unstable is pending under pcf_ota:spec, and the check of (24)
-       with the largest mismatched R1 under boxsizer:optimizer.
+       case of this finding itself (``test_review_case_of_finding_2``).
+       mc_unstable runs in ``signoff run`` over 30 samples at the five
+       corners. The mc bench reads unstable on a macromodel with alpha below
+       zero and R1 positive, and on one just past bound (24), in
+       ``tests/test_pcf_benches.py`` (``test_mc_flags_alpha_below_zero`` and
+       ``test_mc_unstable_at_bound``). The optimiser's check of (24) with the
+       largest mismatched R1 is pending under boxsizer:optimizer.
    * - 3
      - The budget's R2 of 7 MOhm breaks the 4.5 sigma latch limit.
      - high
@@ -69,7 +75,8 @@ amplifier with positive capacitive feedback compensation*.
        180 uS at 40 uA a side).
      - The first sizing is a hand sizing that keeps R2 near 2 MOhm (see the
        note "pcf_ota first sizing"). The optimiser test is pending under
-       boxsizer:optimizer, and mc_latched under pcf_ota:spec.
+       boxsizer:optimizer. mc_latched runs in ``signoff run``, and its bench
+       is tested on bistable macromodels in ``tests/test_pcf_benches.py``.
    * - 4
      - The budget sized GBW from a single-pole estimate.
      - medium

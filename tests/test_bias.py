@@ -16,10 +16,8 @@ CORNERS = {"tt": ("tt", 27, 3.3), "ss_hot": ("ss", 125, 3.0), "ff_cold": ("ff", 
 
 
 def hand_sizes():
-    # Round each width to whole fingers of the tables' width, so that narrow-width effects stay out of this check
     loaded = sizing.load(SIZING)
-    finger = tables.FINGER_WIDTH_UM
-    return loaded, {name: (finger * max(1, round(group.w_um / finger)), group.l_um) for name, group in loaded.groups.items()}
+    return loaded, {name: (group.w_um, group.l_um, group.finger_width_um) for name, group in loaded.groups.items()}
 
 
 def netlist(loaded, sizes, process, temp, vdd):
@@ -29,8 +27,8 @@ def netlist(loaded, sizes, process, temp, vdd):
              f"VDD vdd 0 {vdd}", "VSS vss 0 0", "IBIAS ibias 0 10u", "VINP inp 0 1.0", "VINN inn 0 1.0"]
     for device, terminals in topology.TRANSISTORS.items():
         group = group_of[device]
-        w, l = sizes[group]
-        fingers = max(1, round(w / tables.FINGER_WIDTH_UM))
+        w, l, finger = sizes[group]
+        fingers = round(w / finger)
         lines.append(f"X{device} {' '.join(terminals)} {loaded.groups[group].model} w={w}u l={l}u ng={fingers}".lower())
     lines += [".control", "op"]
     for name, net in NODES.items():
@@ -68,10 +66,10 @@ def test_candidates_solve_like_single_points():
     loaded, sizes = hand_sizes()
     table_set = tables.Tables(FOLDER)
     scales = np.array([0.8, 1.0, 1.25])
-    many = {name: (w * scales, l) for name, (w, l) in sizes.items()}
+    many = {name: (w * scales, l, finger) for name, (w, l, finger) in sizes.items()}
     together = bias.operating_point(table_set, "tt", many, 10e-6, 3.3, 1.0)
     for index, scale in enumerate(scales):
-        one = {name: (w * scale, l) for name, (w, l) in sizes.items()}
+        one = {name: (w * scale, l, finger) for name, (w, l, finger) in sizes.items()}
         alone = bias.operating_point(table_set, "tt", one, 10e-6, 3.3, 1.0)
         assert together.nodes["n1"][index] == pytest.approx(float(alone.nodes["n1"]), abs=1e-6)
         assert together.devices["pair"]["gm"][index] == pytest.approx(float(alone.devices["pair"]["gm"]), rel=1e-6)

@@ -32,7 +32,7 @@ def test_slice_says_how_it_was_made():
 
 def test_node_returns_the_stored_value(slice_tables):
     table = slice_tables.table("tt")
-    point = slice_tables.lookup(NMOS, "tt", 1.0, vds=1.3, vsb=0.6, vgs=1.2)
+    point = slice_tables.lookup(NMOS, "tt", 1.0, vds=1.3, vsb=0.9, vgs=1.2)
     stored = table[f"{NMOS}/gm"][1, 1, 4, 6] / 10
     print(f"gm per um at a node: table {stored:.4e}, lookup {point['gm']:.4e}")
     assert point["gm"] == pytest.approx(stored, rel=1e-6)
@@ -70,7 +70,7 @@ EDGES = [
     ("VDS", {"vds": 0.101}, {"vds": 0.099}),
     ("VDS", {"vds": 3.399}, {"vds": 3.401}),
     ("VSB", {"vsb": 0.0}, {"vsb": -0.001}),
-    ("VSB", {"vsb": 0.599}, {"vsb": 0.601}),
+    ("VSB", {"vsb": 2.699}, {"vsb": 2.701}),
 ]
 
 

@@ -1,0 +1,42 @@
+* pcf_ota positive supply rejection
+XDUT vdd 0 inp inn outp outn ibias pcf_ota
+VDD vdd 0 dc {vdd} ac 0
+IBIAS ibias 0 10u
+CLP outp 0 {cload}
+CLN outn 0 {cload}
+.param cload=5p
+
+* Drive the inputs at the common mode with the servo correction and the test signal
+VCM cm 0 {vicm}
+ESERVOP inp_dc cm servo 0 0.5
+ESERVON inn_dc cm servo 0 -0.5
+VACP inp inp_dc dc 0 ac 0.5
+VACN inn inn_dc dc 0 ac 0.5 180
+
+* Null the output offset as in the ac bench
+GSERVO servo 0 outp outn 50m
+CSERVO servo 0 1
+RSERVO servo 0 1e3
+
+.control
+op
+
+* Sweep the differential gain at the pins
+ac dec 50 1 1e9
+let gain = (v(outp)-v(outn))/(v(inp)-v(inn))
+
+* Move the test signal to the supply and sweep its gain to OUTP
+alter @vacp[acmag]=0
+alter @vacn[acmag]=0
+alter @vdd[acmag]=1
+ac dec 50 1 1e9
+let gain_supply = v(outp)/v(vdd)
+
+* Read the rejection at 10 Hz and at the unity-gain frequency of the differential gain
+let gain_db = db(ac1.gain)
+let rejection_db = db(ac1.gain)-db(gain_supply)
+meas ac unity_hz when gain_db=0 fall=1
+meas ac psrr_dc_db find rejection_db at=10
+meas ac psrr_gbw_db find rejection_db at=unity_hz
+.endc
+.end

@@ -204,7 +204,7 @@ Two modelling hazards showed up in these runs. If you draw the pair as one 280 u
 
 ## Measured on the extracted layout
 
-The figures below come from `signoff run signoff/pcf_ota.toml` in `bash .ci/run` on a clean clone, which simulates the benches ac and op on the netlist that signoff extracts from the layout with "rc" parasitics (its report build/signoff/pcf_ota/spec/values.csv). The first five corners are those of the specification, the other six are the crossings that signoff/pcf_ota.toml adds. Every binding row that these benches read is met at every corner. The Monte Carlo rows have no bench yet and stay on the pending list.
+The figures below come from `signoff run signoff/pcf_ota.toml` in `bash .ci/run` on a clean clone, which simulates the benches ac and op on the netlist that signoff extracts from the layout with "rc" parasitics (its report build/signoff/pcf_ota/spec/values.csv). The first five corners are those of the specification, the other six are the crossings that signoff/pcf_ota.toml adds. Every binding row that these benches read is met at every corner. That run had no Monte Carlo bench yet. The Monte Carlo rows and the other benches are reported in the note "pcf_ota benches".
 
 | corner | DC gain (dB) | GBW at 5 pF (MHz) | PM at 5 pF (deg) | PM at 50 pF (deg) | least PM (deg) | GBW at 50 pF (MHz) | supply current (uA) |
 |---|---|---|---|---|---|---|---|

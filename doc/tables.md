@@ -76,4 +76,4 @@ A sizing that is to be predicted from these tables must keep its finger widths n
 
 ## Test slice
 
-tests/cases/tables holds a slice at tt on a coarse grid (L of 0.45, 1 and 10 um, and 0.4 um for the PMOS, VGS in 200 mV steps, VDS from 0.1 to 3.4 V in 300 mV steps, VSB of 0 and 0.6 V). It is written by `boxsizer tables --slice`, the same generator, and its index says so. The unit tests in tests/test_tables.py use it for the grid edges, names that do not exist, missing and garbled files, and the gm/ID branch.
+tests/cases/tables holds a slice at tt on a coarse grid (L of 0.45, 1 and 10 um, and 0.4 um for the PMOS, VGS in 200 mV steps, VDS from 0.1 to 3.4 V in 300 mV steps, VSB of 0, 0.9, 1.8 and 2.7 V). It is written by `boxsizer tables --slice`, the same generator, and its index says so. The unit tests in tests/test_tables.py use it for the grid edges, names that do not exist, missing and garbled files, and the gm/ID branch.
