@@ -13,7 +13,10 @@ from scipy import optimize as scipy_optimize
 from . import bias, pcf, tables, topology
 from .sizing import CELL, KIT, MIN_LENGTH_UM, PCF_OTA_GROUPS
 
-GRID_UM = 0.005
+# Widths and lengths go on a 10 nm grid, which lies on the kit's 5 nm drawing grid. Magic's
+# device generators draw on 10 nm: the 6.965 um fingers of the hand sizing came out 6.97 um
+# wide in the extracted netlist.
+GRID_UM = 0.01
 CAP_AREA_F_PER_UM2 = 1.5e-15
 CAP_SCALE = {None: 1.0, "typical": 1.0, "bcs": 0.9, "wcs": 1.1}
 
@@ -31,7 +34,7 @@ BINDING = ("dc_gain", "gbw", "phase_margin", "supply_current")
 # Slack that the polish keeps on every constraint, for the steps of drawing on the grid, and
 # the rounds it takes
 POLISH_MARGIN = 0.05
-POLISH_ROUNDS = 4
+POLISH_ROUNDS = 8
 
 
 class SpecError(ValueError):
@@ -413,7 +416,7 @@ def evaluate(x, spec, table_set, smooth=False):
         r2 = pcf.r2(values["gds5"], values["gm7"], values["gmb7"], values["gds7"], values["gds9a"], values["gds9b"],
                     values["gm9a"], values["gm9b"])
         pole = (values["gm7"] + values["gmb7"]) / values["c3"]
-        # Rounding both halves of a load pair to the 5 nm grid moves 1/R1 or 1/R2 by up to half a
+        # Rounding both halves of a load pair to the grid moves 1/R1 or 1/R2 by up to half a
         # step of each. Off the grid, the gain is held that far towards the lower resistance and the
         # mismatch limit that far towards the higher, so that the window between them holds a grid point.
         share = GRID_UM / 2 if smooth else 0.0
@@ -564,7 +567,7 @@ def repair(candidate, spec, table_set, report, reach=4):
     """Fit the polished sizing to the drawing grid.
 
     The narrow halves of the load pairs set R1 and R2 through a small width difference, so a
-    single 5 nm step of their fingers moves the gain. Every combination of up to reach steps of
+    single grid step of their fingers moves the gain. Every combination of up to reach steps of
     both is tried, and the feasible one with the most slack is kept; None where none is feasible.
     """
     design = decode(candidate[None, :], spec)

@@ -577,27 +577,36 @@ class Device:
         np.put_along_axis(weights, node[..., None] + 1, share[..., None], axis=-1)
         return weights
 
-    def corrections(self, l_um, vds, vsb, finger_um, vgs=None):
-        """Log corrections of id, gm and gds for a finger width, at one VGS or over the VGS axis."""
+    def corrections(self, l_um, vds, vsb, finger_um, vgs=None, only=None):
+        """Log corrections of id, gm and gds for a finger width, at one VGS or over the VGS axis.
+
+        only, where given, names the one quantity to correct, and the result then has no last axis.
+        """
         l_um, vds, vsb, finger_um = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb, finger_um)))
-        f_weights = self.finger_weights(finger_um)
+
+        # The correction changes slowly, so it is taken linearly in VSB, VDS and 1/(finger width)
+        all_weights = self.finger_weights(finger_um)
+        first = np.clip(np.argmax(all_weights > 0, axis=-1), 0, all_weights.shape[-1] - 2)
+        f_weights = np.take_along_axis(all_weights, first[..., None] + np.arange(2), axis=-1)
         along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
-        along_b, b_weights = stencils(self.finger_vsb, np.clip(vsb, self.finger_vsb[0], self.finger_vsb[-1]), "VSB")
-        along_d, d_weights = stencils(self.vds, vds, "VDS")
-        fi = np.arange(f_weights.shape[-1])[:, None, None, None]
+        along_b, b_weights = stencils(self.finger_vsb, np.clip(vsb, self.finger_vsb[0], self.finger_vsb[-1]), "VSB", points=2)
+        along_d, d_weights = stencils(self.vds, vds, "VDS", points=2)
+        fi = (first[..., None] + np.arange(2))[..., :, None, None, None]
         li = (along_l[..., None] + np.arange(l_weights.shape[-1]))[..., None, :, None, None]
         bi = (along_b[..., None] + np.arange(b_weights.shape[-1]))[..., None, None, :, None]
         di = (along_d[..., None] + np.arange(d_weights.shape[-1]))[..., None, None, None, :]
         weights = (f_weights[..., :, None, None, None] * l_weights[..., None, :, None, None]
                    * b_weights[..., None, None, :, None] * d_weights[..., None, None, None, :])
+        table = self.correction if only is None else self.correction[..., FINGER_QUANTITIES.index(only)]
+        last = "" if only is None else None
         if vgs is None:
-            block = self.correction[fi, li, bi, di]
-            return np.einsum("...fijk,...fijkvq->...vq", weights, block)
+            block = table[fi, li, bi, di]
+            return np.einsum("...fijk,...fijkv" + ("q->...vq" if last is not None else "->...v"), weights, block)
         along_g, g_weights = stencils(self.vgs, vgs, "VGS")
         gi = (along_g[..., None] + np.arange(g_weights.shape[-1]))[..., None, None, None, None, :]
-        block = self.correction[fi[..., None], li[..., None], bi[..., None], di[..., None], gi]
+        block = table[fi[..., None], li[..., None], bi[..., None], di[..., None], gi]
         weights = weights[..., None] * g_weights[..., None, None, None, None, :]
-        return np.einsum("...fijkv,...fijkvq->...q", weights, block)
+        return np.einsum("...fijkv,...fijkv" + ("q->...q" if last is not None else "->..."), weights, block)
 
     def log_lengths_of(self, l_um):
         l_um = np.asarray(l_um, dtype=float)
@@ -625,10 +634,14 @@ class Device:
         """
         if finger_um is not None:
             result = self.at(l_um, vgs, vds, vsb, quantities)
-            shift = self.corrections(l_um, vds, vsb, finger_um, vgs=vgs)
-            for index, quantity in enumerate(FINGER_QUANTITIES):
-                if quantity in result:
-                    result[quantity] = result[quantity] * np.exp(shift[..., index])
+            corrected = [q for q in FINGER_QUANTITIES if q in result]
+            if len(corrected) == 1:
+                result[corrected[0]] = result[corrected[0]] * np.exp(self.corrections(l_um, vds, vsb, finger_um, vgs, only=corrected[0]))
+            elif corrected:
+                shift = self.corrections(l_um, vds, vsb, finger_um, vgs=vgs)
+                for index, quantity in enumerate(FINGER_QUANTITIES):
+                    if quantity in result:
+                        result[quantity] = result[quantity] * np.exp(shift[..., index])
             return result
         l_um, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vgs, vds, vsb)))
         along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
@@ -662,7 +675,7 @@ class Device:
         l_um, vds, vsb, target = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb)), target)
         column = self.columns(l_um, vds, vsb, ("id",))["id"]
         if finger_um is not None:
-            column = column + self.corrections(l_um, vds, vsb, finger_um)[..., FINGER_QUANTITIES.index("id")]
+            column = column + self.corrections(l_um, vds, vsb, finger_um, only="id")
         low, high = column[..., 0], column[..., -1]
         bad = ~np.isfinite(target) | (target < low) | (target > high)
         if held:

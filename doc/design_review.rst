@@ -4,7 +4,8 @@ Design review findings
 The plan in *boxsizer architecture* was examined before any design work, and
 *Design review of the architecture* reports seven faults in it, each shown by
 a concrete failing case. Rows 8 and 9 come from a second reading of the plan,
-which was made by reading only, with nothing simulated. For every finding the
+which was made by reading only, with nothing simulated. Row 10 is finding 8 of
+the second review in *Design review of the architecture*. For every finding the
 table below gives the fix that the plan takes and the test or sign-off row
 that covers it. The tests named here run in ``make test``, and the runs in
 ``signoff run signoff/pcf_ota.toml``, both in CI. Where the part is not built
@@ -163,6 +164,21 @@ amplifier with positive capacitive feedback compensation*.
        may be added to the pending list.
      - signoff/pcf_ota.toml adds the six crossings as corners, so every
        signoff run holds the ac bench at all five loads and the op bench to
-       them, for whatever sizing is current. The mc bench is not built, so its
-       rows at the crossings and the buffer's crossings are pending under
-       pcf_ota:spec and boxsizer:crossings.
+       them, for whatever sizing is current. The mc bench runs at the five
+       corners of the specification. Its rows at the crossings and the
+       buffer's crossings are pending under boxsizer:crossings.
+   * - 10
+     - The load-mismatch rule asked for the wrong quantity.
+     - high
+     - The first sizing has a designed gm9a minus gm9b of 0.33 uS against a
+       4.5 sigma of 0.40 uS, yet its 1/R2 of 0.536 uS stays positive. A rule
+       that keeps the designed difference itself above 4.5 sigma rejects this
+       sound sizing.
+     - The optimiser holds 1/R1 and 1/R2 positive under a 4.5 sigma shift of
+       each gm difference, at every corner, with the outputs balanced and the
+       widths on the drawing grid.
+     - ``tests/test_optimize.py`` accepts the first sizing at tt
+       (``test_mismatch_accepts_the_first_sizing``) and moves each of 1/R1 and
+       1/R2 just inside and just past its limit
+       (``test_constraint_just_inside_and_past``). mc_latched runs in
+       ``signoff run`` over 30 samples at the five corners.

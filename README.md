@@ -2,7 +2,7 @@
 
 boxsizer sizes analog blocks on IHP SG13G2 for the smallest area that meets a specification, and carries each sizing through an xschem schematic, a Magic layout, extraction and sign-off. It uses the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim of the kit.
 
-The first block is pcf_ota, a fully differential two-stage amplifier with positive capacitive feedback compensation after "High gain two-stage amplifier with positive capacitive feedback compensation" (section 2.2). Its sizes come from one file, designs/pcf_ota/sizing.toml. At present this file holds a first sizing that was calculated by hand (see doc/pcf_ota_first_sizing.md). The optimiser that will write it comes later. The second block, the class-AB buffer classab_buffer, is not built yet.
+The first block is pcf_ota, a fully differential two-stage amplifier with positive capacitive feedback compensation after "High gain two-stage amplifier with positive capacitive feedback compensation" (section 2.2). Its sizes come from one file, designs/pcf_ota/sizing.toml, which `boxsizer size` writes from the specification and the device tables (see doc/pcf_ota_sizing.md). The first sizing, calculated by hand, is kept as the start of the search (see doc/pcf_ota_first_sizing.md). The second block, the class-AB buffer classab_buffer, is not built yet.
 
 ## Set-up and use
 
@@ -25,14 +25,15 @@ The flow needs these tools on PATH, as the machine provides them: ngspice 45, xs
 |---|---|
 | `make tables` | build/tables, the gm/ID, gds/ID and capacitance tables of both hv devices at every corner (see doc/tables.md) |
 | `make tables-check` | compares the tables with a direct ngspice operating point at every corner |
+| `make size` | build/pcf_ota/sizing.toml, the smallest-area sizing that `boxsizer size designs/pcf_ota/spec.toml` finds from the tables (see doc/pcf_ota_sizing.md) |
 | `make schematic` | build/pcf_ota/pcf_ota.sch, from the sizing file by `boxsizer schematic` |
 | `make netlist` | build/pcf_ota/pcf_ota.spice, the subcircuit that xschem writes with the kit's xschemrc |
 | `make layout` | build/pcf_ota/pcf_ota.gds and pcf_ota.lef, drawn by designs/pcf_ota/layout.tcl in Magic from the parameters that `boxsizer layout-tcl` writes |
 | `make checks` | nothing, it runs the project's own layout checks in layout_checks/ on build/pcf_ota/pcf_ota.gds |
-| `make views` | renews the committed schematic and LEF in designs/pcf_ota after a change of sizing |
+| `make views` | copies the new sizing into designs/pcf_ota and renews the committed schematic and LEF from it |
 | `make signoff` | `signoff run signoff/pcf_ota.toml` |
 
-The committed schematic and LEF must equal the ones built from the sizing file, and signoff checks that they do. After you change the sizing, run `make views` and commit the result.
+The schematic and layout are drawn from the committed sizing, designs/pcf_ota/sizing.toml. The committed sizing, schematic and LEF must equal the ones built from source, and signoff checks that they do. After you change the specification, the tables or the tool, run `make views` and commit the result.
 
 ## Layout checks
 
