@@ -31,7 +31,7 @@ LOG_QUANTITIES = ("id", "gm", "gmb", "gds", "sid", "sfl")
 TINY = 1e-38
 
 # Finger widths of the width correction, each swept at a few VSB beside the main table
-OTHER_FINGERS_UM = (2.0, 10.0)
+OTHER_FINGERS_UM = (2.0, 2.5, 3.0, 4.0, 10.0)
 FINGER_VSB = (0.0, 1.35, 2.7)
 FINGER_QUANTITIES = ("id", "gm", "gds")
 

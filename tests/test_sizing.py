@@ -13,7 +13,7 @@ import pytest
 from boxsizer import layout, sizing
 
 REPO = Path(__file__).resolve().parents[1]
-SIZING = REPO / "designs" / "pcf_ota" / "sizing.toml"
+SIZING = REPO / "tests" / "cases" / "sizing" / "hand.toml"
 
 
 @pytest.fixture

@@ -20,6 +20,17 @@ The paper leaves out the cascode node N3. boxsizer.pcf adds it as a pole (gm7 + 
 
 with z = gm5/Cc and A0 = gm1 R1 gm5 R2. With C3 = 0 this is exactly (16).
 
+### Transconductance delays
+
+PSP gives each device a transcapacitance Cdg between the gate voltage and the drain charge, which is not the gate-drain capacitance. The drain current of a common-source device then follows gm (1 - s Cdg/gm), a right-half-plane zero that (16) leaves out. `polynomials`, `transfer` and `polynomials_many` take it as `input_delay` (Cdg/gm of M1) and `driver_delay` (Cdg/gm of M5, plus Cdg/(gm7 + gmb7) of M7 as a first-order estimate of the cascode's own delay). Both default to zero, which gives the forms above. With gm5 (1 - s t5)/(1 + s tau) in (14) and gm1 (1 - s t1) at the input,
+
+```
+N(s) = A0 (1 - s t1) (1 + s (Cc/gm5 - t5) + s^2 tau Cc/gm5)
+D(s) = (1 + s tau)(1 + alpha s + beta s^2) + (tau + t5) gm5 R1 R2 Cc s^2
+```
+
+test_transconductance_delays_against_the_node_equations in tests/test_pcf_many.py solves the three node equations of the half circuit directly at ten frequencies and agrees to 1e-9. Two trial sizings of the optimiser were checked at tt with 5 pF, feeding (16) the device values of the transistor-level operating point. In the first, the schematic simulation read 64.0 degrees of margin, and (16) read 66.3 without the delays, 64.9 with those of M1 and M5, and 63.7 with the cascode's as well. In the second (GBW 72 MHz) the simulation read 53.1 degrees and (16) with all three delays 53.35.
+
 ## Small-signal values
 
 `SmallSignal` holds the values of one sizing at one corner. The load CL is passed to each function separately, so that you can evaluate every load of the specification from one set.

@@ -1,6 +1,6 @@
 # pcf_ota first sizing
 
-This note derives the hand-written sizing in designs/pcf_ota/sizing.toml for pcf_ota, the fully differential two-stage amplifier with positive capacitive feedback compensation described in boxsizer architecture, section "Amplifier pcf_ota". It is the starting point before the optimiser exists. You can follow the calculation group by group, rerun every figure with the decks in benches/devices, and compare the hand estimate with the exploratory schematic simulation at the end.
+This note derives the hand-written first sizing of pcf_ota, the fully differential two-stage amplifier with positive capacitive feedback compensation described in boxsizer architecture, section "Amplifier pcf_ota". It was the design until `boxsizer size` replaced it (see the note "pcf_ota sizing"). The file is kept in tests/cases/sizing/hand.toml, and its values are the start of the search in designs/pcf_ota/spec.toml. The runs below were made on it while it was designs/pcf_ota/sizing.toml, and the decks in benches/devices now include the netlist of the generated sizing, so rerunning them gives other figures. You can follow the calculation group by group, rerun every figure with the decks in benches/devices, and compare the hand estimate with the exploratory schematic simulation at the end.
 
 Equation numbers refer to section 2 of High gain two-stage amplifier with positive capacitive feedback compensation (the PCF paper). All transistors are sg13_hv_nmos and sg13_hv_pmos, and both compensation capacitors are cap_cmim.
 

@@ -13,12 +13,28 @@ One ngspice process per corner loads the kit's models once (`.lib cornerMOShv.li
 | VDS | 0.1 to 3.6 V in 100 mV steps |
 | VSB | 0 to 2.7 V in 150 mV steps |
 | width | 10 um drawn as 2 fingers of 5 um |
+| width correction | fingers of 2, 2.5, 3, 4 and 10 um at VSB of 0, 1.35 and 2.7 V, ID, gm and gds only |
 
 The quantities are the operating-point parameters of the PSP instance: ID, gm, gmb, gds, cgg, cgs, cgd, cdd, cdb, csb, the junction capacitances cjd and cjs, the overlap capacitances cgsol and cgdol, VTH, VDSAT, and the noise densities sid (thermal, A²/Hz) and sfl (flicker at 1 Hz, A²/Hz). Voltages, currents, conductances and thresholds are stored as magnitudes, so a PMOS reads like an NMOS. Capacitances keep the sign that PSP reports.
 
 Note that PSP reports the intrinsic capacitances without the overlaps and junctions. An AC run of an NMOS of 10/1 um at VGS = 1.0 V and VDS = 1.5 V at tt measured 35.45 fF into the gate, against cgg of 28.25 fF, and cgg + cgsol + cgdol is 34.91 fF. Into the drain it measured 4.60 fF, against cdd + cgdol + cjd of 4.49 fF. A node capacitance is therefore built from all three parts. VSB is the reverse bias of the body, so it is positive when the NMOS body lies below its source or the PMOS body above it.
 
 The sweep of VSB runs to 2.7 V because the PMOS devices of pcf_ota have their body at VDD. The input pair sits near 1.6 V of VSB at 3.6 V, and the cascode M7 can reach about 2 V. The lengths run past 10 um to 16 um, because the second-stage loads of the hand sizing are 14 um long and the mismatch limit of R2 favours long loads.
+
+## Finger width
+
+The model's narrow-width effects are large, so one table width is not enough. At L = 0.51 um, ff_cold and VGS = VDS = 0.87 V, an NMOS with fingers of 2.37 um carries 49 % more current per um than one with fingers of 5 um. After the main sweeps, the deck therefore sets the width of every instance to each finger width of the correction in turn (`alter` on the PSP instance, which leaves its junction areas at the 5 um values) and sweeps VGS and VDS again at three VSB. The tables keep the logarithm of ID, gm and gds per um at each of these widths against the 5 um table.
+
+A lookup with a finger width adds this correction, interpolated linearly in 1/(finger width) between the swept widths, linearly in VSB and VDS, and with the same stencils as the main table in L and VGS. Finger widths from 2 to 10 um can be looked up, and a width outside that range raises `TableError`. Capacitances and noise are taken from the 5 um table and scaled with width.
+
+A first version of the correction used fingers of 2 and 10 um only. Its errors at 2.37 um were 10 % in ID and 7 % in gm, because the effect is far from linear in 1/(finger width) below 3 um. With the five widths above, direct operating points at ff_cold, L = 0.51 um and VGS = VDS = 0.87 V gave these errors:
+
+| finger width | ID | gm | gds |
+|---|---|---|---|
+| 2.15 um | -0.24 % | -0.13 % | -0.13 % |
+| 2.37 um | -0.93 % | -0.62 % | -0.75 % |
+| 3.5 um | +0.46 % | +0.25 % | +0.39 % |
+| 6.5 um | +0.42 % | +0.30 % | +0.36 % |
 
 ## Lookups
 
@@ -61,19 +77,8 @@ tests/test_tables_agree.py runs a direct ngspice operating point of each device 
 
 While the grid was chosen, five more points at tt were compared in the same way, among them a PMOS at L = 3.3 um and VSB = 1.75 V in weak inversion. The worst of them was gds of that PMOS, 1.25 % high. These points are not part of the test.
 
-The check holds the same finger width as the tables. Linear scaling holds across finger counts, but not across finger widths, because of the narrow-width effects of the model. The same biases at tt, run once with other widths against the lookup at the same VGS, gave these errors:
-
-| device | W / fingers | finger width | gm | gds | cgg |
-|---|---|---|---|---|---|
-| sg13_hv_nmos | 20 um / 4 | 5 um | +0.0 % | +0.0 % | +0.0 % |
-| sg13_hv_nmos | 3.9 um / 1 | 3.9 um | -1.5 % | -2.9 % | +0.2 % |
-| sg13_hv_nmos | 2 um / 2 | 1 um | -30.1 % | -43.4 % | +3.0 % |
-| sg13_hv_pmos | 20 um / 4 | 5 um | +0.0 % | +0.0 % | +0.0 % |
-| sg13_hv_pmos | 3.9 um / 1 | 3.9 um | -0.6 % | -2.1 % | -0.1 % |
-| sg13_hv_pmos | 2 um / 2 | 1 um | -5.8 % | -23.1 % | -2.5 % |
-
-A sizing that is to be predicted from these tables must keep its finger widths near 5 um, or its predictions for narrow fingers can be off by tens of percent.
+The check holds the same finger width as the tables. tests/test_bias.py also compares the operating point of the whole amplifier, solved from the tables with each device's own finger width, with an ngspice operating point of the flat netlist at tt, ss_hot and ff_cold (node voltages within 10 mV, gm and gds of each group within 3 %).
 
 ## Test slice
 
-tests/cases/tables holds a slice at tt on a coarse grid (L of 0.45, 1 and 10 um, and 0.4 um for the PMOS, VGS in 200 mV steps, VDS from 0.1 to 3.4 V in 300 mV steps, VSB of 0, 0.9, 1.8 and 2.7 V). It is written by `boxsizer tables --slice`, the same generator, and its index says so. The unit tests in tests/test_tables.py use it for the grid edges, names that do not exist, missing and garbled files, and the gm/ID branch.
+tests/cases/tables holds a slice at tt on a coarse grid (L of 0.45, 1 and 10 um, and 0.4 um for the PMOS, VGS in 200 mV steps, VDS from 0.1 to 3.4 V in 300 mV steps, VSB of 0, 0.9, 1.8 and 2.7 V). It is written by `boxsizer tables --slice`, the same generator, and its index says so. It holds the width correction at 2, 2.5, 3, 4 and 10 um at VSB of 0 and 2.7 V. The unit tests in tests/test_tables.py use it for the grid edges, names that do not exist, missing and garbled files, and the gm/ID branch, and tests/test_optimize.py runs a small optimisation on it.
