@@ -8,16 +8,16 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import layout, ngspice, optimize, pcf, schematic, sizing, tables
+from . import datasheet, layout, ngspice, optimize, pcf, schematic, sizing, tables
 
 
 def write_atomically(path, text):
-    """Write text to path through a temporary file in the same folder, so a failed run leaves no partial file."""
+    """Write text or bytes to path through a temporary file in the same folder, so a failed run leaves no partial file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
     try:
-        with os.fdopen(handle, "w", newline="\n") as stream:
+        with (os.fdopen(handle, "wb") if isinstance(text, bytes) else os.fdopen(handle, "w", newline="\n")) as stream:
             stream.write(text)
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
@@ -72,6 +72,16 @@ def run_size(arguments):
     return 0
 
 
+def run_datasheet(arguments):
+    plots_folder = arguments.output.parent / "datasheet"
+    text, plots = datasheet.build(arguments.folder, arguments.config, arguments.curves, plots_folder.name)
+    for name, data in plots.items():
+        write_atomically(plots_folder / name, data)
+        print(f"boxsizer: wrote {plots_folder / name} ({len(data) // 1024} kB)")
+    write_atomically(arguments.output, text)
+    print(f"boxsizer: wrote {arguments.output} from {arguments.folder}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="boxsizer", description="Size analog blocks on IHP SG13G2 and write their views.")
     commands = top.add_subparsers(dest="command", metavar="command", required=True)
@@ -102,6 +112,18 @@ def parser():
     command.add_argument("spec", help="the tool's input, for example designs/pcf_ota/spec.toml")
     command.add_argument("-o", "--output", type=Path, help="sizing file to write (default: the output that the input names)")
     command.set_defaults(run=run_size)
+
+    # datasheet
+    command = commands.add_parser("datasheet", help="write the datasheet of pcf_ota from a signoff run")
+    command.add_argument("folder", metavar="run", nargs="?", type=Path, default=Path("build/signoff/pcf_ota"),
+                         help="folder of a finished signoff run (default: %(default)s)")
+    command.add_argument("-o", "--output", type=Path, default=Path("build/pcf_ota/pcf_ota_datasheet.md"),
+                         help="datasheet to write, with its plots in datasheet/ beside it (default: %(default)s)")
+    command.add_argument("--config", type=Path, default=Path("signoff/pcf_ota.toml"),
+                         help="signoff configuration of the run (default: %(default)s)")
+    command.add_argument("--curves", type=Path,
+                         help="signoff folder whose ac runs at tt hold the frequency curves (default: the run)")
+    command.set_defaults(run=run_datasheet)
     return top
 
 
@@ -109,7 +131,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         status = arguments.run(arguments)
-    except (sizing.SizingError, tables.TableError, ngspice.NgspiceError, optimize.SpecError, pcf.PcfError) as error:
+    except (sizing.SizingError, tables.TableError, ngspice.NgspiceError, optimize.SpecError, pcf.PcfError,
+            datasheet.DatasheetError) as error:
         print(f"boxsizer: {error}", file=sys.stderr)
         return 2
     except OSError as error:

@@ -510,7 +510,11 @@ def first_population(spec):
     return np.clip(population, low, high)
 
 
-def size(spec, table_set, report=print):
+def report_line(line):
+    print(line, flush=True)
+
+
+def size(spec, table_set, report=report_line):
     """Search with differential evolution, polish with SLSQP, and return the best feasible candidate."""
     bounds = [(low, high) for _, low, high in VARIABLES]
     area_scale = 1000.0

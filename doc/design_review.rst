@@ -182,3 +182,32 @@ amplifier with positive capacitive feedback compensation*.
        1/R2 just inside and just past its limit
        (``test_constraint_just_inside_and_past``). mc_latched runs in
        ``signoff run`` over 30 samples at the five corners.
+   * - 13
+     - The datasheet re-judged rows and plotted curves that no run keeps.
+     - medium
+     - Picking each row's worst value and status in the datasheet would
+       repeat a judgement that ``signoff`` already makes, and could differ
+       from it. spec/values.csv holds one figure for each row and point, not
+       a frequency curve, so the gain and phase plots had nothing to read.
+     - ``boxsizer datasheet`` copies the worst value, place and status of
+       every row from signoff's spec table and adds only the margin. It
+       fails when the report, the table or values.csv lacks a row, disagree
+       with one another, or hold a garbled value or an unknown status. The
+       ac bench writes its curve (ac_curve.txt) into its run folder, and the
+       datasheet holds the curve's unity-gain frequency to the run's gbw and
+       gbw_50p within 1 %.
+     - ``tests/test_datasheet.py`` fails the generator on a missing report
+       (``test_missing_report_fails``), on a table or report without a row
+       (``test_table_without_a_row_fails``,
+       ``test_report_without_a_row_fails``), on garbled values
+       (``test_garbled_worst_fails``, ``test_garbled_value_fails``,
+       ``test_garbled_figure_fails``, ``test_garbled_curve_fails``), on an
+       unknown status (``test_unknown_status_fails``) and on a curve of
+       another design (``test_curve_of_another_design_fails``). It checks the
+       sign of the margin just inside and just past a minimum and a maximum
+       (``test_margin_sign``), prints missed and unmeasured rows
+       (``test_missed_and_not_measured_rows_are_printed``), runs the ac bench
+       on a macromodel for its curve (``test_ac_bench_writes_its_curve``) and
+       holds the committed datasheet to every row of the specification
+       (``test_committed_datasheet``). CI writes the datasheet from its own
+       ``signoff run``.

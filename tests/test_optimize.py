@@ -89,8 +89,8 @@ def test_pair_is_never_one_wide_finger(spec):
 
 def test_mirror_finger_below_the_bus_room_is_refused(spec):
     need = optimize.bus_needs(spec)["tail1"]
-    inside = optimize.decode(with_value(spec, mirror_finger=need + 0.005), spec)
-    past = optimize.decode(with_value(spec, mirror_finger=need - 0.005), spec)
+    inside = optimize.decode(with_value(spec, mirror_finger=need), spec)
+    past = optimize.decode(with_value(spec, mirror_finger=need - optimize.GRID_UM), spec)
     print(f"bus room of the mirror row {need:.2f} um: slack {inside.layout_slack[0]:+.3f}, {past.layout_slack[0]:+.3f}")
     assert inside.layout_slack[0] >= 0 > past.layout_slack[0]
 
@@ -175,10 +175,12 @@ def test_small_optimisation_meets_its_own_constraints(tmp_path, monkeypatch):
     spec = optimize.load_spec(ROOT / "tests" / "cases" / "optimize" / "spec_slice.toml")
     table_set = tables.Tables(spec.tables)
     print(f"sizing on the slice, {spec.generations} generations")
+    start = optimize.evaluate(spec.start[None, :], spec, table_set)
+    assert np.all(start.slack >= 0), "the start of the slice's search must be feasible for this test to mean anything"
     x, evaluation = optimize.size(spec, table_set)
     again = optimize.evaluate(x[None, :], spec, table_set)
     assert np.all(again.slack >= 0)
-    assert again.area_um2[0] <= optimize.evaluate(spec.start[None, :], spec, table_set).area_um2[0]
+    assert again.area_um2[0] <= start.area_um2[0]
 
     # The file it writes is a sizing that the loader takes, and says how it was made
     text = optimize.sizing_text(spec, evaluation, "boxsizer size tests/cases/optimize/spec_slice.toml")

@@ -113,13 +113,24 @@ def decibels(value):
     return 20 * math.log10(value)
 
 
+def flicker_exponent(model):
+    """efo of a model in the kit's parameter library of the hv devices."""
+    text = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models", "sg13g2_moshv_parm.lib").read_text()
+    block = text[text.index(f".model {model} "):]
+    return float(re.search(r"\befo\s*=\s*([0-9.eE+-]+)", block)[1])
+
+
 def test_noise_against_pair_and_loads(point):
     frequency = 1e6
 
     # Take gamma of each device from the kit's own drain noise, 4kT gamma gm
     gamma = {device: point[f"sid_{device}"] / (4 * BOLTZMANN * KELVIN * point[f"gm_{device}"]) for device in ("m1", "m3a", "m3b")}
     thermal = 2 * sum(4 * BOLTZMANN * KELVIN * gamma[d] * point[f"gm_{d}"] for d in gamma) / point["gm_m1"] ** 2
-    flicker = 2 * sum(point[f"sfl_{d}"] / frequency for d in gamma) / point["gm_m1"] ** 2
+
+    # PSP gives the flicker density at 1 Hz, falling as 1/f^efo with the exponent of each model
+    exponent = {"m1": flicker_exponent("sg13g2_hv_pmos_psp"), "m3a": flicker_exponent("sg13g2_hv_nmos_psp"),
+                "m3b": flicker_exponent("sg13g2_hv_nmos_psp")}
+    flicker = 2 * sum(point[f"sfl_{d}"] / frequency ** exponent[d] for d in gamma) / point["gm_m1"] ** 2
     hand = 1e9 * math.sqrt(thermal + flicker)
     bench = run_bench("noise", ["vn_1meg_nv"])["vn_1meg_nv"]
     print(f"gamma M1 {gamma['m1']:.3f}, M3a {gamma['m3a']:.3f}, M3b {gamma['m3b']:.3f}; "

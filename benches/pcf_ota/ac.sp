@@ -36,6 +36,11 @@ let gain_mag_db = db(gain)
 let gain_real = real(gain)
 let phase_deg = 180/pi*cph(gain)
 
+* Write the curve into the run folder for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curve.txt gain_mag_db phase_deg
+
 * Read the signed low-frequency gain at 10 Hz
 meas ac real_low find gain_real at=10
 meas ac mag_low find gain_mag_db at=10

@@ -45,7 +45,7 @@ polish_iterations = 5
 # finger counts of the tail mirrors)
 [start]
 pair_l = 0.6
-pair_w = 340.0
+pair_w = 400.0
 load1_l = 1.0
 load1a_w = 7.8
 load1_ratio = 0.6795
@@ -55,7 +55,7 @@ cascode_l = 0.4
 cascode_w = 40.0
 load2_l = 10.0
 load2a_w = 14.0
-load2_ratio = 0.9952
+load2_ratio = 0.995
 mirror_l = 1.0
 mirror_finger = 4.0
 casdiode_l = 1.0

@@ -1,0 +1,68 @@
+# Report scripts
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def project(tmp_path, rows):
+    (tmp_path / "signoff").mkdir()
+    for name in ("pcf_ota.limits.toml", "pcf_ota.toml"):
+        shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff" / name)
+    if rows is not None:
+        folder = tmp_path / "build" / "signoff" / "pcf_ota" / "spec"
+        folder.mkdir(parents=True)
+        (folder / "values.csv").write_text(HEADER + "".join(rows))
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "bench_table.py")], cwd=tmp_path,
+                          capture_output=True, text=True)
+
+
+def line_of(output, row):
+    return next(line for line in output.splitlines() if line.startswith(f"| {row} |"))
+
+
+@pytest.mark.parametrize("first, second", [(71.5, 80.0), (80.0, 71.5)])
+def test_least_of_a_min_row_in_either_order(tmp_path, first, second):
+    rows = [f"dc_gain,tt cload=5p,{first},dB,layout\n", f"dc_gain,tt cload=10p,{second},dB,layout\n"]
+    done = project(tmp_path, rows)
+    print(done.stdout)
+    cells = line_of(done.stdout, "dc_gain").split("|")
+    assert cells[4].strip() == "71.5" and cells[-2].strip() == "1.5"
+
+
+@pytest.mark.parametrize("first, second", [(390.0, 350.0), (350.0, 390.0)])
+def test_greatest_of_a_max_row_in_either_order(tmp_path, first, second):
+    rows = [f"supply_current,tt,{first},uA,layout\n", f"supply_current,ss_hot,{second},uA,layout\n"]
+    done = project(tmp_path, rows)
+    cells = line_of(done.stdout, "supply_current").split("|")
+    assert cells[-3].strip() == "390" and cells[-2].strip() == "10"
+
+
+def test_missing_values_fail(tmp_path):
+    done = project(tmp_path, None)
+    assert done.returncode != 0 and "does not exist" in done.stderr
+
+
+def test_garbled_value_fails(tmp_path):
+    done = project(tmp_path, ["dc_gain,tt cload=5p,high,dB,layout\n"])
+    assert done.returncode != 0
+
+
+def test_sizing_table_reads_the_bench_lines(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import sizing_table
+    fake = tmp_path / "signoff"
+    fake.write_text("#!/bin/sh\necho 'ac tt cload=5p: gain_db=75.2, gbw_mhz=43.7, pm_deg=61.97'\n"
+                    "echo 'ac tt cload=10p: gain_db=75.2, gbw_mhz=27.1, pm_deg=70.73'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    found = sizing_table.simulate("ac", "tt")
+    assert found["5p"]["pm_deg"] == 61.97 and found["10p"]["gbw_mhz"] == 27.1
+    with pytest.raises(SystemExit, match="printed no figures"):
+        sizing_table.simulate("op", "tt")

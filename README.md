@@ -57,6 +57,7 @@ The specification is signoff/pcf_ota.limits.toml, a copy of the locked file, whi
 |---|---|
 | boxsizer/ | the Python package and the `boxsizer` command |
 | designs/pcf_ota/ | sizing file, generated schematic, symbol, layout script and LEF |
+| scripts/ | report scripts that write the result tables of the notes in doc |
 | layout_checks/ | KLayout Python scripts for the guard rings, LU.b and the spacing beside wide metal |
 | benches/pcf_ota/ | ngspice benches that signoff runs |
 | benches/devices/ | operating-point decks behind the hand sizing |
