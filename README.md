@@ -32,6 +32,7 @@ The flow needs these tools on PATH, as the machine provides them: ngspice 45, xs
 | `make checks` | nothing, it runs the project's own layout checks in layout_checks/ on build/pcf_ota/pcf_ota.gds |
 | `make views` | copies the new sizing into designs/pcf_ota and renews the committed schematic and LEF from it |
 | `make signoff` | `signoff run signoff/pcf_ota.toml` |
+| `python3 -m boxsizer.cli datasheet build/signoff/pcf_ota -o build/pcf_ota/pcf_ota_datasheet.md` | the datasheet of pcf_ota from the last signoff run (CI writes it after its own run, and doc/pcf_ota_datasheet.md is a committed copy from a named run) |
 
 The schematic and layout are drawn from the committed sizing, designs/pcf_ota/sizing.toml. The committed sizing, schematic and LEF must equal the ones built from source, and signoff checks that they do. After you change the specification, the tables or the tool, run `make views` and commit the result.
 
