@@ -39,8 +39,10 @@ amplifier with positive capacitive feedback compensation*.
        every corner.
      - The ac bench is tested on a macromodel with negative first-stage gain
        in ``tests/test_ac_bench.py`` (``test_negative_first_stage_reads_negative``).
-       The planted M3b fault is not built yet and stands as
-       boxsizer:fault_m3b_wider. The mc bench signs its gain the same way and
+       The planted fault m3b_wider of ``signoff run`` widens M3b just past
+       the sign change of R1 at every corner (``tests/faults/m3b_wider.py``
+       writes it, and ``tests/test_faults.py`` holds it just past) and must
+       fail dc_gain. The mc bench signs its gain the same way and
        reads negative on the bistable macromodels in
        ``tests/test_pcf_benches.py`` (``test_mc_flags_bistable``), and mc_gain
        runs in ``signoff run``.
@@ -63,7 +65,9 @@ amplifier with positive capacitive feedback compensation*.
        zero and R1 positive, and on one just past bound (24), in
        ``tests/test_pcf_benches.py`` (``test_mc_flags_alpha_below_zero`` and
        ``test_mc_unstable_at_bound``). The optimiser's check of (24) with the
-       largest mismatched R1 is pending under boxsizer:optimizer.
+       largest mismatched R1 is a constraint of the optimiser, moved just
+       inside and just past in ``tests/test_optimize.py``
+       (``test_constraint_just_inside_and_past``).
    * - 3
      - The budget's R2 of 7 MOhm breaks the 4.5 sigma latch limit.
      - high
@@ -75,8 +79,10 @@ amplifier with positive capacitive feedback compensation*.
        the outputs balanced. The second-stage gain is taken from gm5 (90 to
        180 uS at 40 uA a side).
      - The first sizing is a hand sizing that keeps R2 near 2 MOhm (see the
-       note "pcf_ota first sizing"). The optimiser test is pending under
-       boxsizer:optimizer. mc_latched runs in ``signoff run``, and its bench
+       note "pcf_ota first sizing"). The optimiser holds R2 under the same
+       limit, tested in ``tests/test_optimize.py``
+       (``test_constraint_just_inside_and_past``). mc_latched runs in
+       ``signoff run``, and its bench
        is tested on bistable macromodels in ``tests/test_pcf_benches.py``.
    * - 4
      - The budget sized GBW from a single-pole estimate.
@@ -94,7 +100,9 @@ amplifier with positive capacitive feedback compensation*.
        (``test_gbw_is_not_a0_times_p1``). ``tests/test_pcf_macromodel.py``
        compares the GBW and phase margin of (16) with the cascode node
        against ngspice on a macromodel (``test_gbw_and_margin_match_macromodel``).
-       The optimiser that must use them is pending under boxsizer:optimizer.
+       The optimiser computes GBW and margin from (16) in the same way, and
+       its predictions are compared with simulation in the note "pcf_ota
+       sizing".
    * - 5
      - The DC servo corrupts the gain reading.
      - medium

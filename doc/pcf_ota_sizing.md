@@ -38,23 +38,23 @@ The objective is the summed gate area of all devices and their row-end dummies, 
 
 ## Result
 
-The committed sizing has a first stage of 220 uA, a second stage of 20 uA and Cc of 8 x 8 um. It needs 705 um2 of gate and capacitor area, against 3215 um2 for the hand sizing in the same measure, and its layout is 100.76 x 69.27 um (6979 um2), against 10474 um2 for the hand sizing.
+The committed sizing has a first stage of 220 uA, a second stage of 20 uA and Cc of 8 x 8 um. It needs 710 um2 of gate and capacitor area, against 3215 um2 for the hand sizing in the same measure, and its layout is 101.36 x 68.11 um (6904 um2), against 10474 um2 for the hand sizing. These figures are from `make size` and `make views` on this machine, the area as the sizing file prints it and the outline as the layout script prints it.
 
 | group | W (um) | L (um) | fingers | units |
 |---|---|---|---|---|
-| pair | 89.12 | 0.4 | 16 | 4 |
-| load1a | 5.0 | 0.83 | 2 | 2 |
-| load1b | 4.38 | 0.83 | 2 | 2 |
-| driver | 7.7 | 0.41 | 2 | 2 |
-| cascode | 12.28 | 0.4 | 2 | 2 |
-| load2a | 4.44 | 14.33 | 2 | 2 |
-| load2b | 4.38 | 14.33 | 2 | 2 |
-| tail1 | 76.78 | 0.45 | 22 | 11 |
-| tail2 | 6.98 | 0.45 | 2 | 1 |
-| ref, casbias | 3.49 | 0.45 | 1 | 1 |
-| casdiode | 28.38 | 0.45 | 6 | 1 |
+| pair | 97.8 | 0.4 | 20 | 4 |
+| load1a | 4.84 | 0.87 | 2 | 2 |
+| load1b | 4.28 | 0.87 | 2 | 2 |
+| driver | 7.76 | 0.45 | 2 | 2 |
+| cascode | 12.88 | 0.4 | 2 | 2 |
+| load2a | 4.36 | 14.43 | 2 | 2 |
+| load2b | 4.28 | 14.43 | 2 | 2 |
+| tail1 | 76.34 | 0.47 | 22 | 11 |
+| tail2 | 6.94 | 0.47 | 2 | 1 |
+| ref, casbias | 3.47 | 0.47 | 1 | 1 |
+| casdiode | 29.46 | 0.45 | 6 | 1 |
 
-The binding constraints of the polished sizing are the phase margin at 5 pF at the cold crossings (57.4 degrees predicted at sf_cold), the mismatch limit of R2 and the gain.
+The least predicted phase margin is 55.7 degrees at sf_cold with 5 pF, on the 55 degrees that the guard band leaves. The second stage runs at 10 uA a side, because no binding row asks for slew rate, so the sizing slews at about 3.4 V/us (the stretch row slew_rate).
 
 ## Predicted against simulated
 
@@ -62,7 +62,7 @@ The table compares the predictions in the sizing file with the schematic simulat
 
 EXTRACTED_TABLE
 
-At tt the predictions lie within 0.01 dB of gain, 0.5 % of GBW and 0.5 degrees of phase margin of the schematic, and within 0.06 dB, 0.7 % and 0.7 degrees at every other corner.
+At tt the predictions lie within 0.01 dB of gain, 0.4 % of GBW and 0.4 degrees of phase margin of the schematic simulation, and within 0.02 dB, 0.7 % and 0.5 degrees at every other corner. The supply current agrees within 0.04 %.
 
 Two parts of the model were added after the first predictions missed. The first trial sizings read 3.2 to 3.8 degrees less phase margin in simulation than predicted. Fed with the device values of the simulated operating point, (16) reproduced the simulation, so the error lay in the values. The gm of the narrow load half M3b (2.15 um fingers) was 3 % low in the tables, which moved R1 by 10 % and gm5R1 from 2.21 to 2.40. The tables now correct ID, gm and gds for the finger width (doc/tables.md, section "Finger width"). The transconductance delays of M1, M5 and M7 account for the rest (doc/equations.md).
 

@@ -46,21 +46,25 @@ A 50 mV VGS step would do in strong inversion. The VSB step had to be 150 mV, be
 
 ## Build time and memory
 
-`/usr/bin/time -v taskset -c 0,1 make tables`, run on two cores of this machine, built the five table sets two at a time in 81.7 s of wall time. Each corner took one ngspice process.
+`make tables` builds one table set for each process and temperature of the corners in signoff/pcf_ota.toml: the five corners of the specification and the four crossings at other temperatures (ss_hot_bcs and ff_cold_wcs share the sets of ss_hot and ff_cold). `/usr/bin/time -v taskset -c 2,3 python3 -m boxsizer.cli tables signoff/pcf_ota.toml -o /tmp/tab/tm`, run on two cores of this machine while other jobs used the rest, built the nine sets two at a time in 271.5 s of wall time. Each corner took one ngspice process.
 
 | table set | corners | ngspice time | ngspice peak memory |
 |---|---|---|---|
-| tt_27 | tt | 27.3 s | 344 MB |
-| ss_125 | ss_hot | 28.3 s | 344 MB |
-| ff_m40 | ff_cold | 27.3 s | 343 MB |
-| sf_125 | sf_hot | 26.3 s | 344 MB |
-| fs_m40 | fs_cold | 25.3 s | 382 MB |
+| tt_27 | tt | 59.3 s | 613 MB |
+| ss_125 | ss_hot, ss_hot_bcs | 58.3 s | 613 MB |
+| ff_m40 | ff_cold, ff_cold_wcs | 56.3 s | 613 MB |
+| sf_125 | sf_hot | 58.3 s | 613 MB |
+| fs_m40 | fs_cold | 54.3 s | 613 MB |
+| ss_m40 | ss_cold | 53.3 s | 613 MB |
+| ff_125 | ff_hot | 50.3 s | 613 MB |
+| sf_m40 | sf_cold | 48.3 s | 613 MB |
+| fs_125 | fs_hot | 48.3 s | 613 MB |
 
-The times and memory are printed by `boxsizer tables` for each corner, and the memory is the peak resident size of the ngspice process. The Python process that folds the raw files peaked at 391 MB. Each table set takes 127 MB in build/tables.
+The times and memory are printed by `boxsizer tables` for each corner, and the memory is the peak resident size of the ngspice process. The Python process that folds the raw files peaked at 628 MB. Each table set takes 158 MB in build/tables, 1.4 GB in all. The tt table set came out identical byte for byte from three independent builds (md5sum of tt_27.npz).
 
 ## Agreement with a direct operating point
 
-tests/test_tables_agree.py runs a direct ngspice operating point of each device at each corner, at a bias off the grid in every axis, and compares gm, gds and cgg with the lookup. The limit is 2 %. `make test` checks tt only, and `make tables-check` checks every corner. The figures below are from `make tables-check` on the tables of the run above.
+tests/test_tables_agree.py runs a direct ngspice operating point of each device at each corner, at a bias off the grid in every axis, and compares gm, gds and cgg with the lookup. The limit is 2 %. `make test` checks tt only, and `make tables-check` checks every corner of signoff/pcf_ota.toml, crossings included. The figures below are from `make tables-check` on the tables in build/tables, which equal those of the run above.
 
 | corner | device | L (um) | VGS (V) | VDS (V) | VSB (V) | gm | gds | cgg |
 |---|---|---|---|---|---|---|---|---|
@@ -74,6 +78,18 @@ tests/test_tables_agree.py runs a direct ngspice operating point of each device 
 | sf_hot | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.01 % | -0.03 % | +0.00 % |
 | fs_cold | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.05 % | +0.06 % | +0.02 % |
 | fs_cold | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.29 % | +0.27 % | +0.01 % |
+| ss_cold | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.30 % | +0.28 % | +0.03 % |
+| ss_cold | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.25 % | +0.23 % | -0.30 % |
+| ff_hot | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | -0.00 % | -0.01 % | -0.00 % |
+| ff_hot | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.00 % | -0.03 % | -0.00 % |
+| ss_hot_bcs | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.01 % | +0.00 % | +0.00 % |
+| ss_hot_bcs | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.02 % | -0.01 % | +0.00 % |
+| ff_cold_wcs | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.02 % | +0.03 % | +0.01 % |
+| ff_cold_wcs | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.05 % | +0.02 % | +0.02 % |
+| sf_cold | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | +0.17 % | +0.19 % | +0.05 % |
+| sf_cold | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.09 % | +0.07 % | +0.03 % |
+| fs_hot | sg13_hv_nmos | 1.1 | 0.87 | 1.23 | 0.35 | -0.00 % | -0.01 % | -0.00 % |
+| fs_hot | sg13_hv_pmos | 0.65 | 1.23 | 0.77 | 1.1 | +0.01 % | -0.02 % | +0.00 % |
 
 While the grid was chosen, five more points at tt were compared in the same way, among them a PMOS at L = 3.3 um and VSB = 1.75 V in weak inversion. The worst of them was gds of that PMOS, 1.25 % high. These points are not part of the test.
 
