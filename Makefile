@@ -14,9 +14,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 SOURCES := $(wildcard boxsizer/*.py)
 
-.PHONY: all install tables tables-check size schematic views netlist layout checks signoff test clean
+.PHONY: all install tables tables-check size schematic views netlist layout model checks signoff test clean
 
-all: tables size netlist layout
+all: tables size netlist layout model
 
 # Python packages of the project, installed once
 install: build/.installed
@@ -59,6 +59,8 @@ views: $(BUILD)/sizing.toml
 	$(MAKE) $(BUILD)/pcf_ota.sch $(BUILD)/pcf_ota.gds
 	cp $(BUILD)/pcf_ota.sch $(DESIGN)/pcf_ota.sch
 	cp $(BUILD)/pcf_ota.lef $(DESIGN)/pcf_ota.lef
+	$(MAKE) $(BUILD)/pcf_ota.va
+	cp $(BUILD)/pcf_ota.va $(DESIGN)/pcf_ota.va
 
 # netlist of the schematic as the subcircuit pcf_ota
 netlist: $(BUILD)/pcf_ota.spice
@@ -92,6 +94,18 @@ $(BUILD)/pcf_ota.gds: $(BUILD)/sizing.tcl $(DESIGN)/layout.tcl
 	@test -s $(BUILD)/pcf_ota.lef || { echo "layout: Magic wrote no LEF"; exit 1; }
 	@grep layout: $(BUILD)/layout.log | tail -n 1
 
+# Verilog-A model of the committed sizing at tt, written into the build so that
+# signoff can compare it with the committed view, and its OSDI library, which
+# is never committed
+model: $(BUILD)/pcf_ota.osdi
+
+$(BUILD)/pcf_ota.va: $(DESIGN)/sizing.toml $(DESIGN)/spec.toml signoff/pcf_ota.limits.toml build/tables/index.toml $(SOURCES)
+	mkdir -p $(BUILD)
+	$(PYTHON) -m boxsizer.cli verilog-a $(DESIGN)/sizing.toml -o $@
+
+$(BUILD)/pcf_ota.osdi: $(BUILD)/pcf_ota.va
+	$(PYTHON) -m boxsizer.cli osdi $< -o $@
+
 # The project's own layout checks, run with the Python that has the klayout
 # module. Every check runs even after one has failed, and the target then fails.
 CHECKS := guard_ring lu_b wide_metal
@@ -103,10 +117,10 @@ checks: $(BUILD)/pcf_ota.gds
 	    $(PYTHON_EXE) layout_checks/$$check.py $< || status=1; \
 	done; exit $$status
 
-signoff: netlist layout
+signoff: netlist layout model
 	signoff run signoff/pcf_ota.toml
 
-test: build/.installed build/tables/index.toml
+test: build/.installed build/tables/index.toml $(BUILD)/pcf_ota.spice $(BUILD)/pcf_ota.osdi
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import datasheet, layout, ngspice, optimize, pcf, schematic, sizing, tables
+from . import datasheet, layout, ngspice, optimize, pcf, schematic, sizing, tables, verilog_a
 
 
 def write_atomically(path, text):
@@ -81,6 +81,24 @@ def run_datasheet(arguments):
     write_atomically(arguments.output, text)
     print(f"boxsizer: wrote {arguments.output} from {arguments.folder}")
 
+def run_verilog_a(arguments):
+    command = f"boxsizer verilog-a {schematic.source_name(arguments.sizing)}"
+    if arguments.spec:
+        command += f" --spec {schematic.source_name(arguments.spec)}"
+    spec = arguments.spec or Path(arguments.sizing).parent / "spec.toml"
+    text = verilog_a.write_model(arguments.sizing, spec, command)
+    output = arguments.output or Path("build") / sizing.CELL / f"{sizing.CELL}.va"
+    write_atomically(output, text)
+    print(f"boxsizer: wrote {output}")
+
+
+def run_osdi(arguments):
+    output = arguments.output or Path(arguments.source).with_suffix(".osdi")
+    message = verilog_a.compile_model(arguments.source, output)
+    if message:
+        print(message)
+    print(f"boxsizer: wrote {output}")
+
 
 def parser():
     top = argparse.ArgumentParser(prog="boxsizer", description="Size analog blocks on IHP SG13G2 and write their views.")
@@ -124,6 +142,19 @@ def parser():
     command.add_argument("--curves", type=Path,
                          help="signoff folder whose ac runs at tt hold the frequency curves (default: the run)")
     command.set_defaults(run=run_datasheet)
+
+    # verilog-a
+    command = commands.add_parser("verilog-a", help="write the Verilog-A model of a sizing file at tt")
+    command.add_argument("sizing", help="sizing file, for example designs/pcf_ota/sizing.toml")
+    command.add_argument("--spec", type=Path, help="the tool's input that names the tables (default: spec.toml beside the sizing file)")
+    command.add_argument("-o", "--output", type=Path, help="model to write (default: build/pcf_ota/pcf_ota.va)")
+    command.set_defaults(run=run_verilog_a)
+
+    # osdi
+    command = commands.add_parser("osdi", help="compile a Verilog-A model with OpenVAF")
+    command.add_argument("source", type=Path, help="Verilog-A file, for example build/pcf_ota/pcf_ota.va")
+    command.add_argument("-o", "--output", type=Path, help="library to write (default: the source with .osdi)")
+    command.set_defaults(run=run_osdi)
     return top
 
 
@@ -132,7 +163,7 @@ def main(argv=None):
     try:
         status = arguments.run(arguments)
     except (sizing.SizingError, tables.TableError, ngspice.NgspiceError, optimize.SpecError, pcf.PcfError,
-            datasheet.DatasheetError) as error:
+            datasheet.DatasheetError, verilog_a.VerilogAError) as error:
         print(f"boxsizer: {error}", file=sys.stderr)
         return 2
     except OSError as error:

@@ -4,10 +4,11 @@ Design review findings
 The plan in *boxsizer architecture* was examined before any design work, and
 *Design review of the architecture* reports seven faults in it, each shown by
 a concrete failing case. Rows 8 and 9 come from a second reading of the plan,
-which was made by reading only, with nothing simulated. Row 10 is finding 8 of
-the second review in *Design review of the architecture*. For every finding the
-table below gives the fix that the plan takes and the test or sign-off row
-that covers it. The tests named here run in ``make test``, and the runs in
+which was made by reading only, with nothing simulated. Rows 10 to 13 are
+findings 8, 10, 11 and 12 of the second review in *Design review of the
+architecture*. For every finding the table below gives the fix that the plan
+takes and the test or sign-off row that covers it. The tests named here run in
+``make test``, and the runs in
 ``signoff run signoff/pcf_ota.toml``, both in CI. Where the part is not built
 yet, the table names the pending row that stands for it, and you will see that
 row in the pending list that CI prints until the part passes.
@@ -190,6 +191,36 @@ amplifier with positive capacitive feedback compensation*.
        1/R2 just inside and just past its limit
        (``test_constraint_just_inside_and_past``). mc_latched runs in
        ``signoff run`` over 30 samples at the five corners.
+   * - 11
+     - A Verilog-A model with fixed poles cannot match at both loads.
+     - high
+     - In the first sizing p1 moves from 15.8 kHz at 5 pF to 1.67 kHz at
+       50 pF and GBW from 42.6 to 8.5 MHz, so a model fitted at one load
+       misses GBW by a factor of 5 at the other.
+     - The model is built from gm1, R1, C1, gm5, R2, C2, Cc and the cascode
+       pole of the sizing at tt, and the load connected outside adds to C2,
+       so it sets the poles as it does in the transistor netlist.
+     - ``tests/test_verilog_a.py`` runs the model and the transistor netlist
+       at tt in the open loop of the ac bench at 5 pF and at 50 pF and holds
+       gain, GBW and phase margin to 1 dB, 10 percent and 5 degrees
+       (``test_model_agrees_with_netlist``), and magnitude and phase at ten
+       frequencies to 1 dB and 5 degrees
+       (``test_model_follows_netlist_at_ten_frequencies``). The model's gain
+       and GBW at 5 pF are held to a hand calculation from its own values
+       (``test_model_against_hand_calculation``).
+   * - 12
+     - A rebuilt check on the model compared the file with itself.
+     - medium
+     - ``boxsizer verilog-a`` wrote straight into designs/pcf_ota, so the
+       [[rebuilt]] entry had no separate built copy and could not fail.
+     - ``make all`` writes build/pcf_ota/pcf_ota.va, ``make views`` copies
+       it into designs/pcf_ota, and ``make model`` compiles the built copy.
+       The file carries no date or run name.
+     - The [[rebuilt]] entry of the model in signoff/pcf_ota.toml, which
+       ``signoff run`` checks. ``tests/test_verilog_a.py`` checks that the
+       entry names a built copy apart from the committed one
+       (``test_rebuilt_entry_compares_a_built_copy``) and that the text is
+       repeatable and undated (``test_model_text_is_repeatable_and_undated``).
    * - 13
      - The datasheet re-judged rows and plotted curves that no run keeps.
      - medium

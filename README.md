@@ -15,7 +15,7 @@ make test
 
 Both install the Python package (`pip install -e ".[test]"`) on first use. CI runs both through `bash .ci/run`, in a HOME of its own.
 
-The flow needs these tools on PATH, as the machine provides them: ngspice 45, xschem, Magic, Netgen, KLayout and `signoff`, with the kit in `$PDK_ROOT/ihp-sg13g2`.
+The flow needs these tools on PATH, as the machine provides them: ngspice 45, xschem, Magic, Netgen, KLayout, OpenVAF and `signoff`, with the kit in `$PDK_ROOT/ihp-sg13g2`.
 
 `signoff` is the project's sign-off command. It runs DRC, LVS and RC extraction on the layout, simulates every bench on the extracted netlist at every corner, compares the project with the locked specification, and plants the listed faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
@@ -30,11 +30,12 @@ The flow needs these tools on PATH, as the machine provides them: ngspice 45, xs
 | `make netlist` | build/pcf_ota/pcf_ota.spice, the subcircuit that xschem writes with the kit's xschemrc |
 | `make layout` | build/pcf_ota/pcf_ota.gds and pcf_ota.lef, drawn by designs/pcf_ota/layout.tcl in Magic from the parameters that `boxsizer layout-tcl` writes |
 | `make checks` | nothing, it runs the project's own layout checks in layout_checks/ on build/pcf_ota/pcf_ota.gds |
-| `make views` | copies the new sizing into designs/pcf_ota and renews the committed schematic and LEF from it |
+| `make model` | build/pcf_ota/pcf_ota.va, the Verilog-A model of the committed sizing at tt that `boxsizer verilog-a` writes, and pcf_ota.osdi, compiled from it by OpenVAF (see doc/pcf_ota_model.md) |
+| `make views` | copies the new sizing into designs/pcf_ota and renews the committed schematic, LEF and Verilog-A model from it |
 | `make signoff` | `signoff run signoff/pcf_ota.toml` |
 | `python3 -m boxsizer.cli datasheet build/signoff/pcf_ota -o build/pcf_ota/pcf_ota_datasheet.md` | the datasheet of pcf_ota from the last signoff run (CI writes it after its own run, and doc/pcf_ota_datasheet.md is a committed copy from a named run) |
 
-The schematic and layout are drawn from the committed sizing, designs/pcf_ota/sizing.toml. The committed sizing, schematic and LEF must equal the ones built from source, and signoff checks that they do. After you change the specification, the tables or the tool, run `make views` and commit the result.
+The schematic and layout are drawn from the committed sizing, designs/pcf_ota/sizing.toml. The committed sizing, schematic, LEF and Verilog-A model must equal the ones built from source, and signoff checks that they do. After you change the specification, the tables or the tool, run `make views` and commit the result.
 
 ## Layout checks
 
@@ -57,10 +58,10 @@ The specification is signoff/pcf_ota.limits.toml, a copy of the locked file, whi
 | path | holds |
 |---|---|
 | boxsizer/ | the Python package and the `boxsizer` command |
-| designs/pcf_ota/ | sizing file, generated schematic, symbol, layout script and LEF |
+| designs/pcf_ota/ | sizing file, generated schematic, symbol, layout script, LEF and Verilog-A model |
 | scripts/ | report scripts that write the result tables of the notes in doc |
 | layout_checks/ | KLayout Python scripts for the guard rings, LU.b and the spacing beside wide metal |
-| benches/pcf_ota/ | ngspice benches that signoff runs |
+| benches/pcf_ota/ | ngspice benches that signoff runs, and the bench of the Verilog-A model with the netlist that wraps it |
 | benches/devices/ | operating-point decks behind the hand sizing |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | unit tests, test cases written here (tests/cases) and fault patches (tests/faults) |
