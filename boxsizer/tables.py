@@ -193,6 +193,15 @@ def read_raw(path):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
+def saved(raw, device, index, quantity, shape, where):
+    """One operating-point parameter of one instance from a raw file, on the (VDS, VGS) grid."""
+    key = f"@n.{instance(device, index)}.n{device}[{PSP_NAMES.get(quantity, quantity)}]"
+    if key not in raw:
+        raise TableError(f"{where}: ngspice saved no {key}")
+    values = raw[key].reshape(shape)
+    return np.abs(values) if quantity in MAGNITUDES else values
+
+
 def check_sweep(raw, vgs, vds, vsb, where):
     for name, expected in (("v(g)", np.tile(vgs, len(vds))), ("v(d)", np.repeat(vds, len(vgs))), ("v(sb)", np.full(vgs.size * vds.size, vsb))):
         if name not in raw or raw[name].size != expected.size or not np.allclose(raw[name], expected, atol=1e-6):
@@ -230,13 +239,7 @@ def build_corner(corner, grid, folder, about):
         for device in DEVICES:
             for index in range(len(grid.lengths(device))):
                 for quantity in QUANTITIES:
-                    key = f"@n.{instance(device, index)}.n{device}[{PSP_NAMES.get(quantity, quantity)}]"
-                    if key not in raw:
-                        raise TableError(f"{deck}: ngspice saved no {key}")
-                    values = raw[key].reshape(shape)
-                    if quantity in MAGNITUDES:
-                        values = np.abs(values)
-                    arrays[f"{device}/{quantity}"][index, sweep] = values
+                    arrays[f"{device}/{quantity}"][index, sweep] = saved(raw, device, index, quantity, shape, deck)
         (run_folder / f"sweep{sweep}.raw").unlink()
 
     # The same for the other finger widths, at their own VSB
@@ -248,10 +251,8 @@ def build_corner(corner, grid, folder, about):
             for device in DEVICES:
                 for index in range(len(grid.lengths(device))):
                     for quantity in FINGER_QUANTITIES:
-                        key = f"@n.{instance(device, index)}.n{device}[{PSP_NAMES.get(quantity, quantity)}]"
-                        if key not in raw:
-                            raise TableError(f"{deck}: ngspice saved no {key} with fingers of {width:g} um")
-                        arrays[f"{device}/fingers/{quantity}"][which, index, sweep] = np.abs(raw[key].reshape(len(vds), len(vgs)))
+                        arrays[f"{device}/fingers/{quantity}"][which, index, sweep] = saved(
+                            raw, device, index, quantity, (len(vds), len(vgs)), f"{deck} with fingers of {width:g} um")
             path.unlink()
 
     for key, values in arrays.items():

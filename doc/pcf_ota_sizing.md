@@ -68,4 +68,20 @@ Two parts of the model were added after the first predictions missed. The first 
 
 ## Benchmark
 
-EXTRACTED_BENCH
+The run below had no ngspice on its PATH, so any ngspice run would have stopped it with "ngspice is not on PATH". It ran on one core with the tables already built, and wrote a file identical to the committed sizing.
+
+```
+env -i HOME=/tmp PDK_ROOT=$PDK_ROOT PATH=/tmp/empty taskset -c 4 /usr/bin/time -v \
+    python3 -m boxsizer.cli size designs/pcf_ota/spec.toml -o /tmp/tab/size_final.toml
+```
+
+| figure | value |
+|---|---|
+| wall time | 5 min 27.6 s |
+| peak memory | 7.42 GB |
+| candidates evaluated | 6232 |
+| ngspice runs | 0 |
+
+Most of the memory holds the nine table sets in double precision with their width corrections. The tables themselves take 4.5 minutes on two cores (doc/tables.md) and are not counted here.
+
+The result does not depend on the number of cores. Two runs on one core and on three cores wrote identical files, because the tool fixes the BLAS library to one thread and one kernel before numpy loads. Before that, a run with eight cores of threaded BLAS took another path in its third polish round and wrote a sizing of 705 um2.
