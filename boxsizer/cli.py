@@ -60,12 +60,14 @@ def run_size(arguments):
     command = f"boxsizer size {arguments.spec}"
     started = time.monotonic()
     try:
-        _, evaluation = optimize.size(spec, table_set)
+        best, evaluation = optimize.size(spec, table_set)
     except optimize.NoSizing as error:
         print(f"boxsizer: {error}", file=sys.stderr)
         return 1
     output = arguments.output or spec.output
-    text = optimize.sizing_text(spec, evaluation, command)
+    bare = optimize.without_wiring(spec)
+    schematic = optimize.evaluate(best[None, :], bare, table_set)
+    text = optimize.sizing_text(spec, evaluation, command, schematic)
     sizing.parse(tomllib.loads(text), output)
     write_atomically(output, text)
     print(f"boxsizer: wrote {output} in {time.monotonic() - started:.0f} s")

@@ -1,5 +1,6 @@
 # Smallest-area sizing of pcf_ota
 
+import dataclasses
 import math
 import re
 import time
@@ -36,6 +37,9 @@ BINDING = ("dc_gain", "gbw", "phase_margin", "supply_current")
 POLISH_MARGIN = 0.05
 POLISH_ROUNDS = 8
 
+# Share of the area limit kept free for the error of the outline estimate
+AREA_MARGIN = 0.05
+
 
 class SpecError(ValueError):
     """An input of `boxsizer size` that can't be used, with the file and field named."""
@@ -69,6 +73,7 @@ class Spec:
     saturation_margin_v: float
     mismatch_sigma: float
     cap_bottom_fraction: float
+    wire_ff: dict
     max_finger_um: float
     min_pair_fingers: int
     seed: int
@@ -218,6 +223,7 @@ def load_spec(path):
         saturation_margin_v=float(number(design, "saturation_margin_v", path, "design.", 0, 1)),
         mismatch_sigma=float(number(design, "mismatch_sigma", path, "design.", 0, 10)),
         cap_bottom_fraction=float(number(design, "cap_bottom_fraction", path, "design.", 0, 0.1)),
+        wire_ff={node: float(number(design, f"wire_{node}_ff", path, "design.", 0, 10000)) for node in ("n1", "n3", "out")},
         max_finger_um=float(number(layout, "max_finger_um", path, "layout.", 1, 50)),
         min_pair_fingers=int(number(layout, "min_pair_fingers", path, "layout.", 1, 100, integer=True)),
         seed=int(number(search, "seed", path, "search.", 0, 2**32 - 1, integer=True)),
@@ -284,6 +290,7 @@ class Design:
     cc_side: np.ndarray
     area_um2: np.ndarray
     layout_slack: np.ndarray
+    outline_um2: np.ndarray
 
     def sizes(self):
         return {group: (self.w[group], self.l[group], self.finger[group]) for group in PCF_OTA_GROUPS}
@@ -292,7 +299,7 @@ class Design:
         take = lambda values: {key: np.asarray(value)[index] for key, value in values.items()}
         return Design(take(self.w), take(self.l), take(self.finger), take(self.fingers), take(self.units),
                       take(self.currents_ua), np.asarray(self.cc_side)[index], np.asarray(self.area_um2)[index],
-                      np.asarray(self.layout_slack)[index])
+                      np.asarray(self.layout_slack)[index], np.asarray(self.outline_um2)[index])
 
 
 def decode(x, spec, smooth=False):
@@ -354,20 +361,48 @@ def decode(x, spec, smooth=False):
     area = area + dummy_area(finger, fingers, units, l, spec, smooth)
     cc_side = grid(value["cc_side"])
     area = area + 2 * cc_side ** 2
-    return Design(w, l, finger, fingers, units, currents, cc_side, area, slack)
+    outline = outline_area(finger, fingers, units, l, cc_side, spec, smooth)
+    return Design(w, l, finger, fingers, units, currents, cc_side, area, slack, outline)
+
+
+def folded_rows(finger, fingers, units, l, spec, smooth=False):
+    """Rows of each row group once folded to the width of its column, by group of ROWS."""
+    found = {}
+    for row, groups in ROWS.items():
+        # A finger takes its length plus a contacted source or drain, about 0.78 um in the kit's
+        # generator, and each unit 1.6 um more for its end diffusion and the gap to the next
+        width = sum((fingers[g] * (l[g] + 0.78) + units[g] * 1.6) * len(PCF_OTA_GROUPS[g][1]) for g in groups)
+        limit = spec.band_um if row == "load2" else spec.column_um
+
+        # The pair's units are split over an upper and a lower row, each folded on its own
+        halves = 2 if row == "pair" else 1
+        share = width / (halves * limit)
+        found[row] = halves * (np.maximum(share, 1.0) if smooth else np.ceil(share))
+    return found
 
 
 def dummy_area(finger, fingers, units, l, spec, smooth=False):
-    """Two one-finger dummies at the ends of every row, each row folded to the width of its column."""
-    total = 0.0
-    for row, groups in ROWS.items():
-        first = groups[0]
-        # A finger takes its length plus a contacted source or drain, about 0.78 um in the kit's generator
-        width = sum((fingers[g] * (l[g] + 0.78) + units[g] * 0.6) * len(PCF_OTA_GROUPS[g][1]) for g in groups)
-        limit = spec.band_um if row == "load2" else spec.column_um
-        rows = (np.maximum(width / limit, 1.0) if smooth else np.ceil(width / limit)) * (2 if row == "pair" else 1)
-        total = total + 2 * rows * finger[first] * l[first]
-    return total
+    """Two one-finger dummies at the ends of every row."""
+    rows = folded_rows(finger, fingers, units, l, spec, smooth)
+    return sum(2 * rows[row] * finger[groups[0]] * l[groups[0]] for row, groups in ROWS.items())
+
+
+# Outline of the layout script's floorplan, from its rows as drawn for two sizings: each row of
+# the left column and the bottom band takes its finger width and 2.8 um, the column and band take
+# 14.1 um more in height, and the width is 95.9 um and the side of Cc. The folding of the rows is
+# estimated, and the estimate read 12129, 7055 and 14689 um2 for layouts of 12130 and 6904 um2
+# and for the hand sizing's 10474 um2, whose wide input pair it overestimates.
+ROW_EXTRA_UM = 2.8
+HEIGHT_EXTRA_UM = 14.1
+WIDTH_EXTRA_UM = 95.9
+STACKED = ("bias", "pair", "driver", "cascode", "load2")
+
+
+def outline_area(finger, fingers, units, l, cc_side, spec, smooth=False):
+    """Estimated bounding box of the layout in um2."""
+    rows = folded_rows(finger, fingers, units, l, spec, smooth)
+    height = HEIGHT_EXTRA_UM + sum(rows[row] * (finger[ROWS[row][0]] + ROW_EXTRA_UM) for row in STACKED)
+    return height * (WIDTH_EXTRA_UM + cc_side)
 
 
 # Figures of every candidate at every corner
@@ -401,6 +436,7 @@ def evaluate(x, spec, table_set, smooth=False):
         labels.append((name, corner, load))
 
     hold("layout", "", design.layout_slack)
+    hold("area", "", 1 - design.outline_um2 / (limit["area"] * (1 - AREA_MARGIN)))
     mismatch = bias.mismatch_parameters()
     points = {}
     for corner in spec.corners:
@@ -411,7 +447,11 @@ def evaluate(x, spec, table_set, smooth=False):
         point = points[key]
         values = bias.small_signal(point)
         cc = capacitor(spec, corner, design.cc_side)
-        c2 = values["c2"] + spec.cap_bottom_fraction * cc
+
+        # Add the wiring of each node, which the layout draws beside the devices
+        values["c1"] = values["c1"] + spec.wire_ff["n1"] * 1e-15
+        values["c3"] = values["c3"] + spec.wire_ff["n3"] * 1e-15
+        c2 = values["c2"] + spec.cap_bottom_fraction * cc + spec.wire_ff["out"] * 1e-15
         r1 = pcf.r1(values["gds1"], values["gds3a"], values["gds3b"], values["gm3a"], values["gm3b"])
         r2 = pcf.r2(values["gds5"], values["gm7"], values["gmb7"], values["gds7"], values["gds9a"], values["gds9b"],
                     values["gm9a"], values["gm9b"])
@@ -657,8 +697,12 @@ def number_text(value, digits=4):
     return text + "0" if text.endswith(".") else text
 
 
-def sizing_text(spec, evaluation, command):
-    """The sizing file of one candidate, with the predicted figure of every row at every corner."""
+def sizing_text(spec, evaluation, command, schematic=None):
+    """The sizing file of one candidate, with the predicted figure of every row at every corner.
+
+    schematic, where given, is the evaluation of the same candidate without wiring, whose
+    figures are written as well for comparison with a simulation of the schematic.
+    """
     design = evaluation.design
     lines = [f"# Sizing of pcf_ota. Generated by `{command}` from the device tables;",
              "# do not edit. Widths are the total width of one device in um, and",
@@ -680,13 +724,23 @@ def sizing_text(spec, evaluation, command):
     lines += ["", "# Predicted figures of every row at every corner, from the device tables and the", "# equations of the PCF paper, before the guard bands"]
     area = evaluation.area_um2[0]
     lines += ["", "[predicted]", f"gate_and_capacitor_area_um2 = {area:.1f}"]
-    for corner, record in evaluation.figures.items():
-        lines += ["", f"[predicted.{corner}]"]
-        lines.append(f"dc_gain_db = {float(record['gain_db'][0]):.2f}")
-        lines.append(f"gbw_mhz = {float(record[f'gbw_mhz_{spec.gbw_load_pf:g}p'][0]):.2f}")
-        for load in spec.loads_pf:
-            lines.append(f"phase_margin_deg_{load:g}p = {float(record[f'pm_deg_{load:g}p'][0]):.2f}")
-        lines.append(f"supply_current_ua = {float(record['supply_ua'][0]):.1f}")
-        lines.append(f"gm5_r1 = {float(record['gm5r1'][0]):.3f}")
-        lines.append(f"r2_mohm = {float(record['r2'][0]) / 1e6:.3f}")
+    blocks = [("predicted", evaluation)]
+    if schematic is not None:
+        blocks.append(("schematic", schematic))
+        lines += ["", "# predicted.<corner> holds the wiring of spec.toml, schematic.<corner> leaves it out"]
+    for name, source in blocks:
+        for corner, record in source.figures.items():
+            lines += ["", f"[{name}.{corner}]"]
+            lines.append(f"dc_gain_db = {float(record['gain_db'][0]):.2f}")
+            lines.append(f"gbw_mhz = {float(record[f'gbw_mhz_{spec.gbw_load_pf:g}p'][0]):.2f}")
+            for load in spec.loads_pf:
+                lines.append(f"phase_margin_deg_{load:g}p = {float(record[f'pm_deg_{load:g}p'][0]):.2f}")
+            lines.append(f"supply_current_ua = {float(record['supply_ua'][0]):.1f}")
+            lines.append(f"gm5_r1 = {float(record['gm5r1'][0]):.3f}")
+            lines.append(f"r2_mohm = {float(record['r2'][0]) / 1e6:.3f}")
     return "\n".join(lines) + "\n"
+
+
+def without_wiring(spec):
+    """A copy of the input with no wiring capacitance, for the predictions of the schematic."""
+    return dataclasses.replace(spec, wire_ff={node: 0.0 for node in spec.wire_ff})

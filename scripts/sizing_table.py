@@ -1,8 +1,9 @@
 # Predicted against simulated figures of the sizing
 #
 # Prints the markdown table of doc/pcf_ota_sizing.md: each row of the sizing's predictions at
-# every corner, beside the schematic simulation of `signoff sim --schematic` and the extracted
-# figures of the last `signoff run` (build/signoff/pcf_ota/spec/values.csv). Run it from the
+# every corner without wiring beside the schematic simulation of `signoff sim --schematic`, and
+# with wiring beside the extracted figures of the last `signoff run`
+# (build/signoff/pcf_ota/spec/values.csv). Run it from the
 # project's root after `make netlist`:
 #     python3 scripts/sizing_table.py > build/sizing_table.md
 
@@ -50,24 +51,24 @@ def cell(value, digits):
 
 
 def main():
-    predicted = tomllib.loads(SIZING.read_text())["predicted"]
+    data = tomllib.loads(SIZING.read_text())
+    predicted, bare = data["predicted"], data["schematic"]
     layout = extracted()
-    print("| corner | figure | predicted | schematic | extracted |")
-    print("|---|---|---|---|---|")
+    print("| corner | figure | predicted without wiring | schematic | predicted with wiring | extracted |")
+    print("|---|---|---|---|---|---|")
     for corner, figures in predicted.items():
         if not isinstance(figures, dict):
             continue
         ac = simulate("ac", corner)
         op = simulate("op", corner)
-        print(f"| {corner} | DC gain (dB) | {figures['dc_gain_db']:.2f} | {ac['5p']['gain_db']:.2f} | "
-              f"{cell(layout.get(('dc_gain', corner, '5p')), 2)} |", flush=True)
-        print(f"| {corner} | GBW at 5 pF (MHz) | {figures['gbw_mhz']:.2f} | {ac['5p']['gbw_mhz']:.2f} | "
-              f"{cell(layout.get(('gbw', corner, '5p')), 2)} |")
-        for load in LOADS:
-            print(f"| {corner} | PM at {load[:-1]} pF (deg) | {figures[f'phase_margin_deg_{load}']:.2f} | "
-                  f"{ac[load]['pm_deg']:.2f} | {cell(layout.get(('phase_margin', corner, load)), 2)} |")
-        print(f"| {corner} | supply current (uA) | {figures['supply_current_ua']:.1f} | {op[None]['idd_ua']:.1f} | "
-              f"{cell(layout.get(('supply_current', corner, None)), 1)} |")
+        rows = [("DC gain (dB)", "dc_gain_db", ac["5p"]["gain_db"], ("dc_gain", "5p"), 2),
+                ("GBW at 5 pF (MHz)", "gbw_mhz", ac["5p"]["gbw_mhz"], ("gbw", "5p"), 2)]
+        rows += [(f"PM at {load[:-1]} pF (deg)", f"phase_margin_deg_{load}", ac[load]["pm_deg"], ("phase_margin", load), 2)
+                 for load in LOADS]
+        rows.append(("supply current (uA)", "supply_current_ua", op[None]["idd_ua"], ("supply_current", None), 1))
+        for label, key, simulated, (row, load), digits in rows:
+            print(f"| {corner} | {label} | {bare[corner][key]:.{digits}f} | {simulated:.{digits}f} | "
+                  f"{figures[key]:.{digits}f} | {cell(layout.get((row, corner, load)), digits)} |", flush=True)
 
 
 if __name__ == "__main__":

@@ -107,19 +107,20 @@ def test_binding_lists_the_least_slack_first(order):
 
 # Each constraint just inside and just past its limit
 
-def crossing(spec, table_set, variable, low, high, name, corner=None, load=None):
+def crossing(spec, table_set, variable, low, high, name, corner=None, load=None, base=None):
     """Two values of one variable a hair apart on either side of the point where a constraint's slack is zero."""
     index = optimize.NAMES.index(variable)
+    start = with_value(spec, **(base or {}))
     for _ in range(3):
         values = np.linspace(low, high, 33)
-        trials = np.repeat(spec.start[None, :], len(values), axis=0)
+        trials = np.repeat(start[None, :], len(values), axis=0)
         trials[:, index] = values
         evaluation = optimize.evaluate(trials, spec, table_set)
         slack = evaluation.slack[:, column(evaluation, name, corner, load)]
         change = np.nonzero(np.sign(slack[:-1]) != np.sign(slack[1:]))[0]
         assert change.size, f"{name} does not change sign between {variable} {low} and {high}"
         low, high = values[change[0]], values[change[0] + 1]
-    trials = np.repeat(spec.start[None, :], 2, axis=0)
+    trials = np.repeat(start[None, :], 2, axis=0)
     trials[:, index] = (low, high)
     evaluation = optimize.evaluate(trials, spec, table_set)
     return evaluation, evaluation.slack[:, column(evaluation, name, corner, load)]
@@ -136,9 +137,12 @@ CONSTRAINTS = [
 ]
 
 
-@pytest.mark.parametrize("name, corner, load, variable, low, high", CONSTRAINTS)
-def test_constraint_just_inside_and_past(spec, table_set, name, corner, load, variable, low, high):
-    evaluation, slack = crossing(spec, table_set, variable, low, high, name, corner, load)
+@pytest.mark.parametrize("name, corner, load, variable, low, high, base", [c + (None,) for c in CONSTRAINTS] + [
+    # The outline grows with the side of Cc; a narrower pair than the start's leaves room to cross
+    ("area", "", None, "cc_side", 8.0, 30.0, {"pair_w": 160.0}),
+])
+def test_constraint_just_inside_and_past(spec, table_set, name, corner, load, variable, low, high, base):
+    evaluation, slack = crossing(spec, table_set, variable, low, high, name, corner, load, base)
     print(f"{name} at {corner}: {variable} moves the slack from {slack[0]:+.4f} to {slack[1]:+.4f}")
     assert min(slack) < 0 <= max(slack)
 

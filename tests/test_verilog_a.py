@@ -79,7 +79,8 @@ def run_ac(block, cload):
 
 def test_values_match_the_sizing_predictions():
     model = regenerated()
-    predicted = sizing.load(SIZING).predicted["tt"]
+    # The model leaves the wiring out, as the schematic does, so it holds the sizing's schematic figures
+    predicted = tomllib.loads(Path(SIZING).read_text())["schematic"]["tt"]
     gain_db = 20 * math.log10(model.dc_gain())
     print(f"regenerated at tt: {gain_db:.3f} dB, supply {model['idd'] * 1e6:.2f} uA "
           f"(sizing {predicted['dc_gain_db']} dB, {predicted['supply_current_ua']} uA)")

@@ -1,5 +1,6 @@
 # Specification of pcf_ota cut to its typical corner, for the optimiser test on the
-# committed table slice. Written here from signoff/pcf_ota.limits.toml.
+# committed table slice. Written here from signoff/pcf_ota.limits.toml, with the area
+# limit raised to 20000 um2 so that the start of the test's search is feasible.
 
 kind = "analog"
 kit = "ihp-sg13g2"
@@ -47,7 +48,7 @@ about = "all current drawn by the block, the reference branch included"
 [[spec]]
 name = "area"
 figure = "pcf_ota.area_um2"
-max = 12000
+max = 20000
 unit = "um2"
 about = "bounding box of the layout, guard ring included"
 

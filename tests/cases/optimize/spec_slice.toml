@@ -26,6 +26,9 @@ current_fraction = 0.05
 saturation_margin_v = 0.1
 mismatch_sigma = 4.5
 cap_bottom_fraction = 0.004
+wire_n1_ff = 100.0
+wire_n3_ff = 40.0
+wire_out_ff = 190.0
 
 # Layout limits on the finger width of every group, in um
 [layout]

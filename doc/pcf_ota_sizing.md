@@ -15,6 +15,7 @@ designs/pcf_ota/spec.toml names the specification and the signoff configuration,
 | design.saturation_margin_v | 0.1 V | least VDS less VDSAT of every device at every corner |
 | design.mismatch_sigma | 4.5 | sigma of the gm3 and gm9 differences under which 1/R1 and 1/R2 must stay positive |
 | design.cap_bottom_fraction | 0.004 | bottom-plate capacitance of each Cc at the outputs, as a share of Cc |
+| design.wire_n1_ff, wire_n3_ff, wire_out_ff | 100, 40 and 190 fF | wiring capacitance of N1, of the cascode node and of each output |
 | layout | designs/pcf_ota/layout.tcl, 10 um, 2 | layout script whose bus rules set the least finger width of each row, the widest finger, and the least number of fingers of the input pair |
 | search | seed 1, 40 generations, population 8 per variable, 160 polish iterations | the search, stopped by count |
 | start | the hand sizing | the start of the search |
@@ -25,14 +26,15 @@ A missing or garbled field stops the tool with an error that names the file and 
 
 The search has 19 variables: the length and width of each matched group, the width ratio of each load pair (M3b over M3a, M9b over M9a), the length and finger width of the mirrors, the side of the two square Cc, and the finger counts of the first- and second-stage tails, which set their currents in steps of the 10 uA reference. Finger and unit counts follow from each width. Each finger is near the 5 um width of the tables, no wider than 10 um and no narrower than the buses of its row need. The two halves of a load pair share one finger count, and every width and length lies on a 10 nm grid. This is coarser than the kit's 5 nm drawing grid, because Magic's device generators draw on 10 nm: the 6.965 um fingers of the hand sizing were 6.97 um wide in its extracted netlist.
 
-For every candidate and corner, the tool solves the balanced operating point from the tables, with each device at its own finger width, and builds the small-signal values of the equations. It then holds these constraints:
+For every candidate and corner, the tool solves the balanced operating point from the tables, with each device at its own finger width, and builds the small-signal values of the equations. The wiring capacitances of spec.toml are added to C1, C3 and C2. It then holds these constraints:
 
 - the signed DC gain (3) at least 73 dB, GBW at 5 pF at least 24 MHz, and the phase margin at each of 5, 10, 20, 30 and 50 pF at least 55 degrees, from (16) with the cascode node and the transconductance delays of M1, M5 and M7 (doc/equations.md);
 - the supply current, reference included, at most 380 uA;
 - VDS at least 0.1 V above VDSAT in every device;
 - 1/R1 and 1/R2 positive when each gm difference moves by 4.5 sigma of the kit's mismatch, with the outputs balanced;
 - bound (24) at 5 pF with the largest R1 of that mismatch;
-- every bias inside the tables, and every finger within the rows' limits.
+- every bias inside the tables, and every finger within the rows' limits;
+- the bounding box of the layout, estimated from the rows that the layout script will draw, at most 11400 um2 (5 % below the limit, for the error of the estimate).
 
 The objective is the summed gate area of all devices and their row-end dummies, plus the area of both Cc. scipy's differential evolution searches for 40 generations from a population spread around the start (within a factor 1.65 of each width and length), because a population drawn over the whole box is almost all infeasible. SLSQP then polishes the continuous variables in rounds, each in a box around the last sizing that held on the grid, with the finger counts fixed, finite-difference gradients and a slack of 0.05 kept on every constraint. Off the grid, the gain and the mismatch limits are each held half a grid step of both load halves apart, so that a grid point always lies between them. After each round, the load halves are moved by up to four grid steps each, and the combination with the most slack is kept. The polish stops after eight rounds or when a round gains no area. When no sizing meets every constraint, the tool prints the constraints of the closest candidate with the least slack and exits with 1.
 
