@@ -58,7 +58,7 @@ One sample takes about 6 s on the extracted netlist on one core (about 1 s for t
 
 ## Results of the sign-off run
 
-The figures below come from `signoff run signoff/pcf_ota.toml` on the extracted netlist with "rc" parasitics, run after `make clean all` on two cores (`taskset -c 6,7`) with the benches as committed, and are read from its spec/values.csv and run logs.
+The figures below come from `signoff run signoff/pcf_ota.toml` in `bash .ci/run` on a clean clone with two cores (`taskset -c 0,1`), for the sizing that `boxsizer size` wrote (1387 um2 of gate and capacitor area). They are read from the run's spec/values.csv by `python3 scripts/bench_table.py`.
 
 ### Rows at every corner
 
@@ -66,40 +66,35 @@ The first five corners are those of the specification and the other six are the 
 
 | row | limit | unit | tt | ss_hot | ff_cold | sf_hot | fs_cold | ss_cold | ff_hot | ss_hot_bcs | ff_cold_wcs | sf_cold | fs_hot | worst | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dc_gain | at least 70 | dB | 76.08 | 76.27 | 75.93 | 76.30 | 75.70 | 76.86 | 75.47 | 76.27 | 75.93 | 77.13 | 75.38 | 75.38 | 5.38 |
-| gbw | at least 20 | MHz | 37.30 | 30.66 | 43.16 | 32.14 | 41.19 | 40.77 | 32.69 | 31.55 | 41.99 | 42.71 | 31.31 | 30.66 | 10.66 |
-| phase_margin | at least 50 | deg | 58.82 | 59.01 | 57.75 | 57.77 | 58.99 | 58.22 | 57.89 | 57.72 | 59.13 | 56.90 | 59.58 | 56.90 | 6.90 |
-| supply_current | at most 400 | uA | 349.6 | 348.6 | 350.5 | 349.4 | 349.9 | 347.8 | 349.7 | 348.6 | 350.5 | 348.6 | 350.6 | 350.6 | 49.4 |
-| psrr_at_gbw | at least 20 | dB | 36.08 | 35.04 | 36.95 | 35.75 | 36.26 | 35.40 | 36.57 | 35.93 | 36.08 | 36.08 | 35.96 | 35.04 | 15.04 |
-| cmrr_dc | at least 90 | dB | 194.1 | 171.0 | 200.2 | 176.8 | 203.4 | 183.1 | 180.5 | 171.0 | 200.2 | 190.5 | 191.9 | 171.0 | 81.0 |
-| noise_1meg | at most 10 | nV/rtHz | 6.274 | 7.859 | 5.166 | 7.633 | 5.319 | 5.391 | 7.549 | 7.859 | 5.166 | 5.231 | 7.705 | 7.859 | 2.141 |
-| gbw_50p | none | MHz | 8.552 | 7.062 | 10.00 | 7.472 | 9.473 | 9.584 | 7.481 | 7.232 | 9.761 | 10.16 | 7.071 | 7.062 | |
-| psrr_dc | none | dB | 127.1 | 118.0 | 130.4 | 121.4 | 129.6 | 123.5 | 123.0 | 118.0 | 130.4 | 126.2 | 126.9 | 118.0 | |
-| cmrr_at_gbw | none | dB | 45.87 | 44.71 | 46.76 | 45.42 | 46.11 | 45.10 | 46.46 | 46.13 | 45.41 | 45.75 | 45.82 | 44.71 | |
-| noise_10k | none | nV/rtHz | 38.20 | 45.94 | 32.01 | 44.13 | 33.34 | 34.10 | 42.87 | 45.94 | 32.01 | 32.74 | 44.58 | 45.94 | |
-| settling | none | ns | 109.5 | 123.3 | 100.6 | 118.1 | 104.6 | 106.4 | 115.7 | 117.5 | 105.2 | 102.4 | 120.2 | 123.3 | |
-| slew_rate | none | V/us | 9.596 | 9.623 | 9.694 | 9.567 | 9.602 | 9.693 | 9.440 | 9.624 | 9.520 | 9.676 | 9.460 | 9.440 | |
+| dc_gain | at least 70 | dB | 74.86 | 75.22 | 74.76 | 75.37 | 74.61 | 75.71 | 74.61 | 75.22 | 74.76 | 75.9 | 74.27 | 74.27 | 4.269 |
+| gbw | at least 20 | MHz | 31.62 | 26.19 | 36.34 | 27.31 | 34.86 | 34.77 | 27.57 | 26.57 | 35.81 | 36.29 | 26.48 | 26.19 | 6.188 |
+| phase_margin | at least 50 | deg | 57.47 | 58.98 | 55.37 | 57.38 | 57.11 | 56.7 | 56.83 | 56.08 | 58.33 | 54.95 | 59.24 | 54.95 | 4.947 |
+| supply_current | at most 400 | uA | 321.3 | 320.4 | 322.5 | 321.2 | 321.8 | 319.7 | 321.4 | 320.4 | 322.5 | 320.5 | 322.3 | 322.5 | 77.48 |
+| psrr_at_gbw | at least 20 | dB | 42.22 | 41.48 | 42.86 | 42.07 | 42.3 | 41.73 | 42.57 | 41.95 | 42.42 | 42.3 | 42.1 | 41.48 | 21.48 |
+| cmrr_dc | at least 90 | dB | 183.4 | 173.5 | 188.8 | 176.5 | 188 | 179.9 | 178.1 | 173.5 | 188.8 | 182.4 | 183 | 173.5 | 83.48 |
+| noise_1meg | at most 10 | nV/rtHz | 6.83 | 8.422 | 5.704 | 8.169 | 5.884 | 5.97 | 8.06 | 8.422 | 5.704 | 5.783 | 8.253 | 8.422 | 1.578 |
+| gbw_50p | none | MHz | 5.895 | 4.889 | 6.842 | 5.095 | 6.572 | 6.88 | 5.007 | 4.915 | 6.804 | 7.191 | 4.74 | 4.74 |  |
+| psrr_dc | none | dB | 128 | 122.8 | 129.9 | 124.8 | 129.5 | 126.1 | 125.6 | 122.8 | 129.9 | 127.6 | 127.8 | 122.8 |  |
+| cmrr_at_gbw | none | dB | 67.52 | 63 | 70.15 | 65.47 | 69.01 | 64.98 | 69.06 | 68.56 | 66 | 67.51 | 67.08 | 63 |  |
+| noise_10k | none | nV/rtHz | 46.48 | 55.03 | 39.61 | 52.82 | 41.29 | 42.21 | 51.29 | 55.03 | 39.61 | 40.51 | 53.44 | 55.03 |  |
+| settling | none | ns | 239.3 | 242.5 | 242 | 238.4 | 242.9 | 242.5 | 236.1 | 238.7 | 244.1 | 240.8 | 237.3 | 244.1 |  |
+| slew_rate | none | V/us | 3.028 | 2.978 | 3.07 | 2.999 | 3.05 | 3.022 | 2.998 | 3.014 | 3.04 | 3.043 | 2.994 | 2.978 |  |
 
-The bounding box of the layout (row area) is 10474 um2 against at most 12000 um2, a margin of 1526 um2.
+The bounding box of the layout is 8068 um2 against at most 12000 um2. The area row has a margin of 3932 um2.
 
 ### Mismatch rows
 
-The mismatch rows run 30 samples at each of the five corners of the specification. offset_sigma is the sigma of the 30 samples at tt, as the row defines it. The offset sigma at the other corners and the largest offsets were taken from the same run's logs and are given for information.
+The mismatch rows run 30 samples at each of the five corners of the specification. offset_sigma is the sigma of the 30 samples at tt, as the row defines it.
 
-| corner | mc_latched (samples at 1) | mc_unstable (samples at 1) | mc_gain, least (dB) | mc_gain, greatest (dB) | offset sigma (mV) | largest offset (mV) |
-|---|---|---|---|---|---|---|
-| tt | 0 of 30 | 0 of 30 | 74.12 | 78.46 | 0.909 | 1.863 |
-| ss_hot | 0 of 30 | 0 of 30 | 74.84 | 78.28 | 0.870 | 1.776 |
-| ff_cold | 0 of 30 | 0 of 30 | 73.56 | 78.65 | 0.940 | 1.933 |
-| sf_hot | 0 of 30 | 0 of 30 | 74.88 | 78.29 | 0.863 | 1.761 |
-| fs_cold | 0 of 30 | 0 of 30 | 73.36 | 78.40 | 0.948 | 1.964 |
-
-| row | limit | worst | where | margin |
+| corner | mc_latched (samples at 1) | mc_unstable (samples at 1) | mc_gain, least (dB) | offset_sigma (mV) |
 |---|---|---|---|---|
-| mc_latched | at most 0 | 0 | every sample | met |
-| mc_gain | at least 60 dB | 73.36 dB | fs_cold sample 23 | 13.36 dB |
-| mc_unstable | at most 0 | 0 | every sample | met |
-| offset_sigma | at most 3 mV | 0.909 mV | tt | 2.09 mV |
+| tt | 0 of 30 | 0 of 30 | 72.86 | 1.491 |
+| ss_hot | 0 of 30 | 0 of 30 | 73.61 |  |
+| ff_cold | 0 of 30 | 0 of 30 | 72.42 |  |
+| sf_hot | 0 of 30 | 0 of 30 | 73.75 |  |
+| fs_cold | 0 of 30 | 0 of 30 | 72.29 |  |
+
+Every sample at every corner holds mc_latched, mc_unstable and mc_gain (at least 60 dB, least 72.29 dB at fs_cold). offset_sigma is 1.491 mV against at most 3 mV.
 
 ## Cross-checks
 
@@ -107,25 +102,23 @@ Each kind of figure that `signoff` does not re-simulate is compared once with a 
 
 | figure | hand or second simulation | bench on the schematic at tt | bench on the extracted netlist at tt | tolerance | test |
 |---|---|---|---|---|---|
-| vn_1meg_nv | 6.80 nV/rtHz | 6.47 nV/rtHz | 6.27 nV/rtHz | 20 % | `test_noise_against_pair_and_loads` |
-| slew_vus | 10.22 V/us | 9.66 V/us | 9.60 V/us | 20 % | `test_slew_against_second_stage_current` |
-| cmrr_db | 182.60 dB | 182.64 dB | 194.09 dB | 3 dB | `test_cmrr_against_equation_5` |
-| psrr_dc_db | 127.57 dB | 126.39 dB | 127.06 dB | 3 dB | `test_psrr_against_equation_7` |
-| offset sigma | 1.186 mV (Pelgrom), 1.139 mV (30 samples of the schematic) | | 0.909 mV (30 samples) | 35 % | `test_offset_sigma_against_pelgrom` |
+| vn_1meg_nv | 6.71 nV/rtHz | 7.02 nV/rtHz | 6.83 nV/rtHz | 20 % | `test_noise_against_pair_and_loads` |
+| slew_vus | 3.19 V/us | 3.10 V/us | 3.03 V/us | 20 % | `test_slew_against_second_stage_current` |
+| cmrr_db | 182.20 dB | 182.31 dB | 183.4 dB | 3 dB | `test_cmrr_against_equation_5` |
+| psrr_dc_db | 129.27 dB | 128.16 dB | 128.0 dB | 3 dB | `test_psrr_against_equation_7` |
+| offset sigma | 1.427 mV (Pelgrom), 1.386 mV (30 samples of the schematic) | | 1.491 mV (30 samples) | 35 % | `test_offset_sigma_against_pelgrom` |
 
 The tests are in tests/test_pcf_crosscheck.py and print their figures as they run. They need the schematic netlist, so run `make netlist` first. The hand figures are as follows.
 
-- Noise at 1 MHz is 2 (S1 + S3a + S3b)/gm1², where each drain noise S is 4kT gamma gm plus the flicker density of the kit's PSP model at 1 MHz. Gamma is read from the model's own drain noise and is 0.83 for M1, M3a and M3b. The thermal part alone gives 4.98 nV/rtHz, and the flicker noise of the pair, whose corner lies at 0.57 MHz, raises it to 6.80 nV/rtHz. The second stage is left out.
-- The slew rate is the current of Mt2 (79.9 uA) over the capacitance of one output, which is CL, C2 (1.212 pF, from the gate and junction capacitances of M9a, M10b, M9b and M7), Cc (1.018 pF) and the 1 pF feedback capacitor in series with the input (0.589 pF), 7.82 pF in all. The differential output moves at this rate, because the rising output gains half the tail current and the falling output loses half.
+- Noise at 1 MHz is 2 (S1 + S3a + S3b)/gm1², where each drain noise S is 4kT gamma gm plus the flicker density of the kit's PSP model at 1 MHz. Gamma is read from the model's own drain noise and is 0.84 to 0.85 for M1, M3a and M3b. The flicker density is the model's value at 1 Hz over f to the power efo of each model (1.152 for the PMOS, 1.0 for the NMOS, from the kit's parameter library). The thermal part alone gives 5.12 nV/rtHz and the flicker noise raises it to 6.71 nV/rtHz. The second stage is left out. Taking the flicker noise as 1/f read 30 % high for an earlier sizing, which is why the exponent is read from the kit.
+- The slew rate is the current of Mt2 (20.0 uA) over the capacitance of one output, which is CL, C2 (0.489 pF from the gate and junction capacitances of M9a, M10b, M9b and M7), Cc (0.231 pF) and the 1 pF feedback capacitor in series with the input (0.563 pF), 6.28 pF in all. The differential output moves at this rate, because the rising output gains half the tail current and the falling output loses half.
 - CMRR follows (3) over (5). In (5), gm3a + gm3b and gm9a + gm9b stand for 2 gm3a and 2 gm9a, because the cross-coupled device conducts like a diode for common mode, and the loads of this design are not equal. The differential gain uses R1 from (1) and R2 from (2).
 - PSRR+ follows (7) as the differential gain over the supply gain. The second term of (6) does not hold for this design, because the bias of Mt1, Mt2 and the cascode follows VDD through MB1. The supply instead reaches the outputs through the output conductance of Mt2, less the share that M5 takes back through its body, and (6) becomes gds,t2 (1 - gmb5/gm5) / (2 (gm9a + gm9b + gds9a + gds9b)).
-- The Pelgrom estimate takes delvto and factuo of sg13g2_moshv_mismatch.lib over the square root of W L for each pair, refers the loads to the input through gm3/gm1 and the second stage through gm1 R1, and adds the current factor through I/gm. The first-stage loads give 0.82 mV (M3a, M4a) and 0.69 mV (M3b, M4b), the input pair 0.49 mV, and M5 and M6 0.16 mV. The second simulation runs 30 seeds of the operating point on the schematic with the kit's length and width mismatch set to zero.
+- The Pelgrom estimate takes delvto and factuo of sg13g2_moshv_mismatch.lib over the square root of W L for each pair, refers the loads to the input through gm3/gm1 and the second stage through gm1 R1, and adds the current factor through I/gm. The first-stage loads give 0.93 mV (M3a, M4a) and 0.88 mV (M3b, M4b), the input pair 0.61 mV, and M5 and M6 0.13 mV. The second simulation runs 30 seeds of the operating point on the schematic with the kit's length and width mismatch set to zero.
 
-The kit's length and width mismatch (3 nm each) is drawn once for each instance and does not scale with area. The schematic has one instance for each device, where the extracted netlist has one for each finger, so on the schematic this term adds about 1.6 mV of offset sigma (1.93 mV over 200 samples of the schematic, against 1.10 mV over 100 samples without it). That is why the second simulation leaves it out and why the signed-off sigma is taken from the extracted netlist only.
+The kit's length and width mismatch (3 nm each) is drawn once for each instance and does not scale with area. The schematic has one instance for each device, where the extracted netlist has one for each finger, so on the schematic this term adds to the offset sigma. That is why the second simulation leaves it out and why the signed-off sigma is taken from the extracted netlist only.
 
-The 30-sample sigma of the extracted netlist at tt (0.909 mV) lies 23 % below the Pelgrom estimate. The sampling error of a sigma over 30 samples is about 13 %, and the other four corners read 0.86 to 0.95 mV. The difference was not traced further.
-
-The cmrr bench reads 11.5 dB more rejection on the extracted netlist than on the schematic at tt (194.1 against 182.6 dB). The parasitics behind the difference were not traced.
+The hand figures above were printed by `python3 -m pytest -q -s tests/test_pcf_crosscheck.py` on the schematic netlist of the same sizing.
 
 ### latched and unstable on macromodels
 
@@ -149,6 +142,4 @@ The same file tests the other benches on the macromodel. cmrr, psrr and noise ar
 
 ## Run time and verdict
 
-The whole run took 1104 s (18.4 min) on two cores of this machine, which other work shared at the time. It ran 55 ac, 11 op, 11 cmrr, 22 psrr, 11 noise, 11 tran and 150 mc runs, and the mc runs took most of the time. Its verdict was SIGNOFF PASS, with every row of the specification met at every corner and in every sample.
-
-The three mismatch rows pcf_ota:spec:mc_latched, mc_gain and mc_unstable were removed from signoff/pending before this run. An earlier run with the same figures, made while they were still listed, ended in SIGNOFF FAIL only because `signoff` found that nothing failed under them.
+The whole `bash .ci/run` took 29 min 19 s on two cores, of which the signoff run spent 1138 s on the benches. The run ran 55 ac, 11 op, 11 cmrr, 22 psrr, 11 noise, 11 tran and 150 mc runs, and the mc runs took most of the time. Its verdict was SIGNOFF PASS, with every row of the specification met at every corner and in every sample, and both planted faults caught.
