@@ -46,7 +46,7 @@ A 50 mV VGS step would do in strong inversion. The VSB step had to be 150 mV, be
 
 ## Build time and memory
 
-`make tables` builds one table set for each process and temperature of the corners in signoff/pcf_ota.toml: the five corners of the specification and the four crossings at other temperatures (ss_hot_bcs and ff_cold_wcs share the sets of ss_hot and ff_cold). `/usr/bin/time -v taskset -c 2,3 python3 -m boxsizer.cli tables signoff/pcf_ota.toml -o /tmp/tab/tm`, run on two cores of this machine while other jobs used the rest, built the nine sets two at a time in 271.5 s of wall time. Each corner took one ngspice process.
+`make tables` builds one table set for each process and temperature of the corners in signoff/pcf_ota.toml: the five corners of the specification and the four crossings at other temperatures (ss_hot_bcs and ff_cold_wcs share the sets of ss_hot and ff_cold). `/usr/bin/time -v taskset -c 2,3 python3 -m boxsizer.cli tables signoff/pcf_ota.toml -o build/tables_timed`, run on two cores of this machine while other jobs used the rest, built the nine sets two at a time in 271.5 s of wall time. Each corner took one ngspice process.
 
 | table set | corners | ngspice time | ngspice peak memory |
 |---|---|---|---|
