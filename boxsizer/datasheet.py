@@ -11,6 +11,7 @@ from decimal import Decimal
 from pathlib import Path
 
 import numpy as np
+from matplotlib import ticker
 
 from . import plot, topology
 
@@ -400,12 +401,7 @@ def span(values, limit=None):
     found = list(values) + ([limit] if limit is not None else [])
     low, high = min(found), max(found)
     pad = (high - low) * 0.08 or abs(high) * 0.05 or 1.0
-    return plot.ticks(low - pad, high + pad)
-
-
-def chart_title(canvas, title, run_name):
-    canvas.text(20, 12, title)
-    canvas.text(20, 12 + plot.HEIGHT + 6, run_name, plot.GRAY)
+    return low - pad, high + pad
 
 
 def load_pf(place):
@@ -415,66 +411,68 @@ def load_pf(place):
     return capacitance(match[1]) * 1e12
 
 
+@plot.chart
 def plot_loads(series, corners, run_name):
     """gain_db and pm_deg against the load, a line for each corner; series holds (title, row, {(corner, pF): value})."""
     colors = corner_colors(corners)
-    canvas = plot.Canvas(900, 720)
-    chart_title(canvas, "Open-loop gain and phase margin against the load on each output", run_name)
+    sheet = plot.figure(900, 720, "Open-loop gain and phase margin against the load on each output", run_name)
     loads = sorted({load for _, _, data in series for _, load in data})
     for top, (title, row, data) in zip((70, 400), series):
-        y_ticks, y_range = span(data.values(), row.min)
-        chart = plot.Chart(canvas, (110, top, 680, top + 250), (loads[0] - 2, loads[-1] + 2), y_range)
-        chart.axes(loads, y_ticks, "load on each output (pF)", title)
-        chart.limit(row.min, f"{row.name} at least {row.min:g}")
+        frame = plot.axes(sheet, (110, top, 680, top + 250), "load on each output (pF)", title)
+        frame.set_xlim(loads[0] - 2, loads[-1] + 2)
+        frame.set_xticks(loads)
+        frame.set_ylim(*span(data.values(), row.min))
+        plot.limit(frame, row.min, f"{row.name} at least {row.min:g}")
         for corner in corners:
             points = sorted((load, value) for (where, load), value in data.items() if where == corner.name)
-            chart.line([load for load, _ in points], [value for _, value in points], colors[corner.name])
-            chart.points([load for load, _ in points], [value for _, value in points], colors[corner.name])
-    chart.legend([(corner.name, colors[corner.name]) for corner in corners], 710, 70)
-    return canvas.png()
+            frame.plot([load for load, _ in points], [value for _, value in points], color=colors[corner.name],
+                       marker="s", markersize=3, linewidth=1.5, label=corner.name)
+    plot.legend(sheet.axes[0])
+    return plot.png(sheet)
 
 
+@plot.chart
 def plot_curves(curves, run_name):
     """Open-loop gain and phase against frequency at tt for each load."""
-    canvas = plot.Canvas(900, 720)
-    chart_title(canvas, "Open-loop differential gain and phase at tt", run_name)
+    sheet = plot.figure(900, 720, "Open-loop differential gain and phase at tt", run_name)
     low = min(curve[0, 0] for curve in curves.values())
     high = max(curve[-1, 0] for curve in curves.values())
-    x_ticks = plot.decades(low, high)
     colors = dict(zip(curves, plot.SERIES))
     for top, column, name in ((70, 1, "gain (dB)"), (400, 2, "phase (deg)")):
-        data = np.concatenate([curve[:, column] for curve in curves.values()])
-        y_ticks, y_range = span(data)
-        chart = plot.Chart(canvas, (110, top, 680, top + 250), (x_ticks[0], x_ticks[-1]), y_range, log_x=True)
-        chart.axes(x_ticks, y_ticks, "frequency (Hz)", name)
+        frame = plot.axes(sheet, (110, top, 680, top + 250), "frequency (Hz)", name)
+        frame.set_xscale("log")
+        frame.set_xlim(low, high)
+        frame.xaxis.set_major_locator(ticker.LogLocator(numticks=12))
+        frame.xaxis.set_major_formatter(ticker.EngFormatter(sep=""))
+        frame.set_ylim(*span(np.concatenate([curve[:, column] for curve in curves.values()])))
         if column == 1:
-            chart.line([x_ticks[0], x_ticks[-1]], [0, 0], plot.BLACK, 1)
+            frame.axhline(0, color="black", linewidth=0.8)
         for load, curve in curves.items():
-            chart.line(curve[:, 0], curve[:, column], colors[load])
-    chart.legend([(f"tt, {with_unit(load, 'F')}", colors[load]) for load in curves], 710, 70)
-    return canvas.png()
+            frame.plot(curve[:, 0], curve[:, column], color=colors[load], linewidth=1.5, label=f"tt, {with_unit(load, 'F')}")
+    plot.legend(sheet.axes[0])
+    return plot.png(sheet)
 
 
+@plot.chart
 def plot_row(entry, values, corners, run_name):
     """Every value of a row at each corner, with its limit."""
     row = entry.row
     names = [corner.name for corner in corners if any(corner.name == where for _, where, _ in values)]
-    canvas = plot.Canvas(900, 520)
     title = f"{row.name} at each corner" + (f", {row.samples} samples each" if row.samples else "")
-    chart_title(canvas, title, run_name)
-    numbers = [value for value, _, _ in values]
+    sheet = plot.figure(900, 520, title, run_name)
     limits = [bar for bar in (row.min, row.max) if bar is not None]
-    y_ticks, y_range = span(numbers + limits[1:], limits[0] if limits else None)
-    x_ticks = list(range(len(names)))
-    chart = plot.Chart(canvas, (110, 70, 860, 330), (-0.6, len(names) - 0.4), y_range)
-    chart.axes(x_ticks, y_ticks, "corner", f"{row.name} ({row.unit})" if row.unit else row.name, x_names=names)
+    label = f"{row.name} ({row.unit or 'dimensionless'})"
+    frame = plot.axes(sheet, (110, 70, 860, 330), "corner", label)
+    frame.set_xlim(-0.6, len(names) - 0.4)
+    frame.set_xticks(range(len(names)), names, rotation=90)
+    frame.set_ylim(*span([value for value, _, _ in values] + limits))
     for word, bar in (("least", row.min), ("most", row.max)):
         if bar is not None:
-            chart.limit(bar, f"at {word} {bar:g}")
+            plot.limit(frame, bar, f"at {word} {bar:g}")
     for index, name in enumerate(names):
         found = [value for value, where, _ in values if where == name]
-        chart.points([index] * len(found), found, plot.SERIES[0], 7)
-    return canvas.png()
+        frame.plot([index] * len(found), found, linestyle="none", marker="s", markersize=5, color=plot.SERIES[0])
+    return plot.png(sheet)
 
 
 # Document

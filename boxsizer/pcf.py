@@ -471,8 +471,10 @@ def loop_figures_many(numerator, denominator):
                       (n2 ** 2 - 2 * n1 * n3 - d2 ** 2 + 2 * d1 * d3) * k2 ** 2,
                       (n3 ** 2 - d3 ** 2) * k2 ** 3], axis=-1)
     cubic = cubic / np.max(np.abs(cubic), axis=-1, keepdims=True)
+    # Take only finite, positive, real roots. A cubic whose top coefficient is zero (no cascode
+    # pole) has a root at infinity, which is no crossing.
     roots = roots_many(cubic)
-    real = np.abs(roots.imag) <= 1e-9 * np.abs(roots)
+    real = np.isfinite(roots) & (np.abs(roots.imag) <= 1e-9 * np.abs(roots))
     u = np.where(real & (roots.real > 0), roots.real, np.nan)
     with np.errstate(invalid="ignore"):
         slope = cubic[..., 1, None] + 2 * cubic[..., 2, None] * u + 3 * cubic[..., 3, None] * u ** 2
@@ -492,7 +494,7 @@ def loop_figures_many(numerator, denominator):
         return np.degrees(turned)
 
     start = np.where(n0 / d0 > 0, 180.0, 0.0)
-    margins = np.stack([np.where(np.isnan(omega[..., i]), np.inf, start + phase_at(np.nan_to_num(omega[..., i])))
+    margins = np.stack([np.where(np.isnan(omega[..., i]), np.inf, start + phase_at(np.where(np.isnan(omega[..., i]), 0.0, omega[..., i])))
                         for i in range(omega.shape[-1])], axis=-1)
     margin = np.min(margins, axis=-1)
     margin = np.where(gbw > 0, margin, -180.0)

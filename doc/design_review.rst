@@ -12,8 +12,10 @@ takes and the test or sign-off row that covers it. The tests named here run in
 ``signoff run signoff/pcf_ota.toml``, both in CI. Where the part is not built
 yet, the table names the pending row that stands for it, and you will see that
 row in the pending list that CI prints until the part passes.
-Figures in the failing cases are quoted from those two sources and were not
-rerun for this table. Equation and table numbers refer to *High gain two-stage
+Row 14 was found by a random draw of small-signal sets after the population
+form of the loop figures had landed, and its figures come from that draw.
+Figures in the failing cases of rows 1 to 13 are quoted from those two
+sources and were not rerun for this table. Equation and table numbers refer to *High gain two-stage
 amplifier with positive capacitive feedback compensation*.
 
 .. list-table::
@@ -250,3 +252,31 @@ amplifier with positive capacitive feedback compensation*.
        holds the committed datasheet to every row of the specification
        (``test_committed_datasheet``). CI writes the datasheet from its own
        ``signoff run``.
+   * - 14
+     - The population form of the loop figures took a crossing at infinity.
+     - high
+     - With no cascode pole (C3 = 0) the cubic in ``|N|^2 - |D|^2`` that
+       ``boxsizer.pcf.loop_figures_many`` solves drops a degree, and the
+       missing root came back as +inf. It passed as a real, positive root,
+       was turned into a crossing at 1.8e308 rad/s, and could set the least
+       margin. In 400 sets drawn log-uniformly from 0.3 to 3 times the centre
+       values (numpy seed 20261225), the margin without a cascode pole
+       differed from the margin with one at 1e16 rad/s by up to 11 degrees,
+       and by up to 101 degrees with the transconductance delays of M1 and M5
+       added.
+     - Only finite, positive, real roots of the cubic are crossings, and the
+       phase is read only at those. The scalar ``unity_crossings`` solves its
+       polynomial with ``numpy.roots``, which strips zero leading
+       coefficients and returns no root at infinity. The same single cases
+       run through both forms.
+     - ``tests/test_pcf_crossings.py`` checks every GBW and margin of 800
+       drawn sets, half of them with no cascode pole, with and without the
+       delays, against a logarithmic sweep of the gain with each crossing
+       refined by bisection, within 0.1 % and 0.1 degree
+       (``test_population_against_a_sweep``). It holds the figures without a
+       cascode pole to those with one at 1e16 rad/s
+       (``test_no_cascode_pole_equals_a_far_one``), and runs single cases
+       through ``loop_figures_many`` and ``loop_figures``: a gain that never
+       reaches unity, a gain with two falling crossings, a top coefficient of
+       exactly zero, and a set with C3 = 0 whose margin is above 90 degrees.
+       The code before the fix fails six of these eight tests.

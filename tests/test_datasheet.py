@@ -4,19 +4,24 @@ import csv
 import json
 import math
 import re
+import shutil
 from decimal import Decimal
 from pathlib import Path
 
+import matplotlib.colors
+import matplotlib.image
 import numpy as np
 import pytest
 
-from boxsizer import cli, datasheet, ngspice
+from boxsizer import cli, datasheet, ngspice, plot
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "pcf_ota.toml"
 COMMITTED = ROOT / "doc" / "pcf_ota_datasheet.md"
 AC_BENCH = ROOT / "benches" / "pcf_ota" / "ac.sp"
 MACROMODEL = ROOT / "tests" / "cases" / "macromodel" / "pcf_ota.sp"
+SMALL_RUN = ROOT / "tests" / "cases" / "datasheet" / "run"
+SMALL_CONFIG = ROOT / "tests" / "cases" / "datasheet" / "pcf_ota.toml"
 
 
 def spec():
@@ -315,3 +320,121 @@ def test_committed_datasheet():
     for image in re.findall(r"\]\((\S+\.png)\)", text):
         path = COMMITTED.parent / image
         assert path.is_file() and path.stat().st_size < 100_000, image
+
+
+# Committed small run
+
+@pytest.fixture
+def small_run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(SMALL_RUN, folder)
+    return folder
+
+
+def write_datasheet(folder, output):
+    return cli.main(["datasheet", str(folder), "-o", str(output), "--config", str(SMALL_CONFIG)])
+
+
+def colour_pixels(image, colour):
+    return int((np.abs(image - np.array(matplotlib.colors.to_rgb(colour))).max(axis=2) < 0.03).sum())
+
+
+def test_plots_of_the_small_run_read_back(small_run, tmp_path):
+    output = tmp_path / "sheet" / "pcf_ota_datasheet.md"
+    assert write_datasheet(small_run, output) == 0
+    text = output.read_text()
+    names = re.findall(r"\]\(datasheet/(\S+\.png)\)", text)
+    assert names == ["gain_phase_loads.png", "open_loop_tt.png", "dc_gain.png", "gbw.png", "phase_margin.png",
+                     "supply_current.png", "mc_latched.png"]
+    for name in names:
+        path = output.parent / "datasheet" / name
+        image = matplotlib.image.imread(path)[..., :3]
+        height = 520 if name in ("dc_gain.png", "gbw.png", "phase_margin.png", "supply_current.png", "mc_latched.png") else 720
+        colours = len(np.unique(image.reshape(-1, 3), axis=0))
+        inked = float((image < 0.98).any(axis=2).mean())
+        series, limit = colour_pixels(image, plot.SERIES[0]), colour_pixels(image, plot.LIMIT)
+        print(f"{name}: {image.shape[1]} by {image.shape[0]} pixels, {path.stat().st_size} bytes, {colours} colours, "
+              f"{inked:.1%} inked, {series} pixels of the first series, {limit} of the limit")
+        assert image.shape == (height, 900, 3)
+        assert path.stat().st_size < 100_000
+        assert colours > 1 and inked > 0.03
+        assert series >= 40
+        assert limit >= 400 or name == "open_loop_tt.png"
+
+
+def test_plots_are_the_same_in_two_runs(small_run):
+    _, first = datasheet.build(small_run, SMALL_CONFIG)
+    _, second = datasheet.build(small_run, SMALL_CONFIG)
+    print(f"comparing {len(first)} plots of two builds")
+    assert first.keys() == second.keys()
+    for name, data in first.items():
+        assert data == second[name], name
+        assert b"tEXt" not in data and b"tIME" not in data, name
+
+
+def garble(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("name, damage", [
+    ("report.json", lambda path: path.unlink()),
+    ("report.json", lambda path: path.write_text(path.read_text()[:200])),
+    ("spec/table.md", lambda path: path.unlink()),
+    ("spec/table.md", lambda path: garble(path, "| 74.8 | dB |", "| 74.8.1 | dB |")),
+    ("spec/values.csv", lambda path: path.unlink()),
+    ("spec/values.csv", lambda path: garble(path, "supply_current,tt,352.0,", "supply_current,tt,35x2.0,")),
+    ("spec/op/tt/run.sp", lambda path: path.unlink()),
+    ("spec/ac/ss_hot_cload_50p/run.log", lambda path: path.unlink()),
+    ("spec/ac/tt_cload_50p/ac_curve.txt", lambda path: path.unlink()),
+    ("spec/ac/tt_cload_5p/ac_curve.txt", lambda path: garble(path, "e+03 ", "e+O3 ")),
+])
+def test_damaged_small_run_stops_the_cli(small_run, tmp_path, capsys, name, damage):
+    damage(small_run / name)
+    output = tmp_path / "sheet" / "pcf_ota_datasheet.md"
+    status = write_datasheet(small_run, output)
+    message = capsys.readouterr().err.strip()
+    print(f"damaged {name}: status {status}, {message}")
+    assert status != 0 and str(small_run / name) in message
+    assert not output.parent.exists()
+
+
+@pytest.mark.parametrize("worst, expected", [
+    ("0.8", "0.05"), ("1.21", "0.04"), ("0.7", "-0.05"), ("1.3", "-0.05"),
+    ("0.75", "0"), ("0.749", "-0.001"), ("1.25", "0"), ("1.251", "-0.001"),
+])
+def test_margin_takes_the_nearer_of_two_limits(worst, expected):
+    row = datasheet.Row("quiescent_current", "op.iq_ratio", min=0.75, max=1.25)
+    found = datasheet.margin(row, worst)
+    print(f"quiescent_current: worst {worst} against {row.limit_text} gives margin {found}")
+    assert found == Decimal(expected)
+
+
+def test_sheet_without_area_loads_or_a_curve(tmp_path):
+    rows, corners = spec()
+    folder = tmp_path / "run"
+    write_run(folder, rows, corners, sample_values(rows, corners), not_measured=("area", "phase_margin", "gbw_50p"))
+    path = folder / "report.json"
+    report = json.loads(path.read_text())
+    del report["checks"]["lef"]
+    path.write_text(json.dumps(report))
+    text, plots = build(folder)
+    print(f"plots of a run without area, phase_margin and gbw_50p: {sorted(plots)}")
+    assert "The area was not measured in this run. The run gives no passed LEF size." in text
+    assert "dc_gain or phase_margin was not measured in this run, so this plot is not drawn." in text
+    assert "The run measured no GBW at tt cload=50p, so its curve is not drawn." in text
+    assert "gain_phase_loads.png" not in plots and "open_loop_tt.png" in plots
+
+
+def test_curves_from_another_run(small_run, tmp_path):
+    curves = tmp_path / "curves"
+    shutil.copytree(small_run / "spec" / "ac", curves / "spec" / "ac")
+    output = tmp_path / "sheet" / "pcf_ota_datasheet.md"
+    status = cli.main(["datasheet", str(small_run), "-o", str(output), "--config", str(SMALL_CONFIG), "--curves", str(curves)])
+    text = output.read_text()
+    print(f"status {status}, curves from {curves}")
+    assert status == 0
+    assert f"The frequency curves come from the ac bench run at tt in {curves} on the same layout" in text
+    assert f"and the frequency curves from the ac runs in {curves}." in text
+    assert matplotlib.image.imread(output.parent / "datasheet" / "open_loop_tt.png").shape[:2] == (720, 900)

@@ -1,12 +1,15 @@
 # Optimiser of pcf_ota
 
+import dataclasses
+import os
+import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from boxsizer import optimize, tables
+from boxsizer import bias, optimize, tables
 from tests.test_tables_agree import FOLDER
 
 ROOT = Path(__file__).parent.parent
@@ -170,6 +173,124 @@ def test_mismatch_accepts_the_first_sizing(spec, table_set):
     slack = evaluation.slack[0, column(evaluation, "mismatch:r2", "tt")]
     print(f"mismatch of R2 at tt for the first sizing: slack {slack:+.3f}")
     assert slack > 0
+
+
+# Mismatch rule against a hand figure
+
+SIGMAS = 4.5
+KIT_MODELS = Path("ihp-sg13g2", "libs.tech", "ngspice", "models")
+
+
+def kit_mismatch(device):
+    """One-sigma delvto (V um) and factuo (um) coefficients of a device, read from the kit's own files."""
+    folder = Path(os.environ["PDK_ROOT"]) / KIT_MODELS
+    values = (folder / "sg13g2_moshv_mismatch.lib").read_text()
+    instances = (folder / "sg13g2_moshv_mod_mismatch.lib").read_text()
+    name = device.replace("sg13_", "sg13g2_")
+    found = {}
+    for parameter, nominal in (("delvto", "0"), ("factuo", "1")):
+        # Every instance of the device must draw agauss(nominal, coefficient/sqrt(m*l*w*1e12), 1),
+        # whose one sigma is the coefficient over sqrt(W L) with W and L in um
+        drawn = re.findall(rf"{parameter}='agauss\(([^']*{name}_{parameter}_mm[^']*)\)'", instances)
+        expected = f"{nominal}, {name}_{parameter}_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1)"
+        assert drawn and all(form == expected for form in drawn), f"{parameter} of {name} is drawn as {drawn}"
+        match = re.search(rf"^\.param\s+{name}_{parameter}_mm\s*=\s*(\S+)\s*$", values, re.MULTILINE)
+        assert match, f"the kit gives no {name}_{parameter}_mm"
+        found[parameter] = float(match[1])
+    print(f"{name}: delvto {found['delvto']} V um, factuo {found['factuo']} um over sqrt(W L)")
+    return found
+
+
+def hand_gm_sigma(table_set, group, design, point, coefficients, step=0.01):
+    """One sigma of gm of one load half at its held VGS, from the kit's two mismatch terms.
+
+    With W the whole width of the half and W, L in um:
+      sigma_vth = delvto / sqrt(W L), and a threshold shift at a held VGS moves gm as the
+        opposite shift of VGS, so sigma_gm,vth = dgm/dVGS * sigma_vth
+      sigma_beta / beta = factuo / sqrt(W L), and factuo scales the mobility, so gm at a held bias
+        moves in proportion, sigma_gm,beta = gm * sigma_beta / beta
+      sigma_gm = sqrt(sigma_gm,vth^2 + sigma_gm,beta^2)
+    An ngspice op run of sg13_hv_nmos on the tt models (W = L = 14 um, 2 fingers, VGS = VDS = 1.23 V)
+    gave both: delvto of +2 mV moved gm as VGS 2 mV lower did, within 0.01 %, and factuo of 1.002
+    raised gm by 0.200 %.
+    """
+    device = tables.Device(table_set, "sg13_hv_nmos", "tt")
+    w, l, finger = design.w[group], design.l[group], design.finger[group]
+    values = point.devices[group]
+    area = np.sqrt(w * l)
+
+    # Take the slope of gm over VGS as a central difference on the table at the half's own finger width
+    upper, lower = (device.at(l, values["vgs"] + offset, values["vds"], values["vsb"], ("gm",), finger_um=finger)["gm"] * w
+                    for offset in (step, -step))
+    slope = (upper - lower) / (2 * step)
+    return np.sqrt((slope * coefficients["delvto"] / area) ** 2 + (values["gm"] * coefficients["factuo"] / area) ** 2)
+
+
+def hand_conductance(stage, point):
+    """1/R1 or 1/R2 of one side from the operating point, equations (1) and (2) of "High gain two-stage
+    amplifier with positive capacitive feedback compensation"."""
+    d = point.devices
+    if stage == "r1":
+        return d["pair"]["gds"] + d["load1a"]["gds"] + d["load1b"]["gds"] + d["load1a"]["gm"] - d["load1b"]["gm"]
+    gds5, gds7 = d["driver"]["gds"], d["cascode"]["gds"]
+    cascode = 1 / (1 / gds7 + (1 + (d["cascode"]["gm"] + d["cascode"]["gmb"]) / gds7) / gds5)
+    return cascode + d["load2a"]["gds"] + d["load2b"]["gds"] + d["load2a"]["gm"] - d["load2b"]["gm"]
+
+
+def only_crossing(values, what):
+    """Index of the last value at or above zero, where the values fall through zero once."""
+    signs = values >= 0
+    changes = np.nonzero(signs[:-1] != signs[1:])[0]
+    assert signs[0] and not signs[-1] and changes.size == 1, f"{what} does not fall through zero once: {values}"
+    return int(changes[0])
+
+
+# The limit of R1 of the first sizing lies at equal halves, past the search's bound of 0.98 on
+# load1_ratio. evaluate takes any ratio, so the scan goes there.
+@pytest.mark.parametrize("stage, first, second, devices, ratio, width, low, high", [
+    ("r1", "load1a", "load1b", ("M3a", "M3b"), "load1_ratio", "load1a_w", 3.60, 4.10),
+    ("r2", "load2a", "load2b", ("M9a", "M9b"), "load2_ratio", "load2a_w", 6.85, 7.05),
+])
+def test_mismatch_limit_matches_the_hand_spread(spec, table_set, stage, first, second, devices, ratio, width, low, high):
+    assert spec.mismatch_sigma == SIGMAS
+    coefficients = kit_mismatch("sg13_hv_nmos")
+    tt = dataclasses.replace(spec, corners=[corner for corner in spec.corners if corner.name == "tt"])
+    corner = tt.corners[0]
+
+    # Step the finger of the b half over the grid, the a half held
+    start = optimize.decode(spec.start[None, :], spec)
+    own = spec.start[optimize.NAMES.index(width)] / start.fingers[first][0]
+    fingers = np.arange(round(low / optimize.GRID_UM), round(high / optimize.GRID_UM) + 1) * optimize.GRID_UM
+    trials = np.repeat(spec.start[None, :], len(fingers), axis=0)
+    trials[:, optimize.NAMES.index(ratio)] = fingers / own
+    design = optimize.decode(trials, spec)
+    assert np.allclose(design.finger[second], fingers, atol=1e-9)
+    assert np.all(design.finger[first] == start.finger[first][0])
+    assert np.all(design.fingers[second] == design.fingers[first])
+
+    # Shift the conductance by hand at every step
+    point = bias.operating_point(table_set, corner.name, design.sizes(), spec.ibias_ua * 1e-6, corner.vdd, corner.vicm)
+    conductance = hand_conductance(stage, point)
+    spread = np.hypot(*(hand_gm_sigma(table_set, group, design, point, coefficients) for group in (first, second)))
+    shifted = conductance - SIGMAS * spread
+    inside = only_crossing(shifted, f"hand 1/{stage.upper()}")
+    widths = design.w[second] / design.w[first]
+    print(f"{stage}: by hand 1/{stage.upper()} holds to W({devices[1]})/W({devices[0]}) = {widths[inside]:.4f} "
+          f"(finger {fingers[inside]:.2f} um), 4.5 sigma of the gm difference {SIGMAS * spread[inside] * 1e6:.3f} uS "
+          f"against {conductance[inside] * 1e6:.3f} uS")
+
+    # Read the tool's slack at the same steps, with no grid-step term
+    evaluation = optimize.evaluate(trials, tt, table_set, smooth=False)
+    slack = evaluation.slack[:, column(evaluation, f"mismatch:{stage}", "tt")]
+    crossed = only_crossing(slack, f"mismatch:{stage}")
+    print(f"{stage}: the tool holds to finger {fingers[crossed]:.2f} um, slack {slack[crossed]:+.4f} then {slack[crossed + 1]:+.4f}")
+    assert abs(crossed - inside) <= 1
+
+    # Compare the shift that the slack implies with the hand figure
+    applied = conductance - slack * np.abs(conductance)
+    print(f"{stage}: shift of the tool over the hand figure {np.min(applied / (SIGMAS * spread)):.5f} "
+          f"to {np.max(applied / (SIGMAS * spread)):.5f}")
+    assert applied == pytest.approx(SIGMAS * spread, rel=0.02)
 
 
 # Whole runs on the committed slice

@@ -1,0 +1,3 @@
+* op at tt
+IBIAS ibias 0 10u
+.end
