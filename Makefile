@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 SOURCES := $(wildcard boxsizer/*.py)
 
-.PHONY: all install tables tables-check size schematic views netlist layout model checks signoff test clean
+.PHONY: all install tables tables-check size schematic views netlist layout model checks area signoff test clean
 
 all: tables size netlist layout model
 
@@ -117,10 +117,14 @@ checks: $(BUILD)/pcf_ota.gds
 	    $(PYTHON_EXE) layout_checks/$$check.py $< || status=1; \
 	done; exit $$status
 
+# Predicted gate, capacitor and outline area of the committed sizing against the layout
+area: $(BUILD)/pcf_ota.spice $(BUILD)/pcf_ota.gds
+	$(PYTHON) -m boxsizer.cli area pcf_ota
+
 signoff: netlist layout model
 	signoff run signoff/pcf_ota.toml
 
-test: build/.installed build/tables/index.toml $(BUILD)/pcf_ota.spice $(BUILD)/pcf_ota.osdi
+test: build/.installed build/tables/index.toml $(BUILD)/pcf_ota.spice $(BUILD)/pcf_ota.gds $(BUILD)/pcf_ota.osdi
 	$(PYTHON) -m pytest -q
 
 clean:

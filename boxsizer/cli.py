@@ -1,6 +1,7 @@
 # The boxsizer command
 
 import argparse
+import json
 import os
 import sys
 import tempfile
@@ -8,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import datasheet, layout, ngspice, optimize, pcf, schematic, sizing, tables, verilog_a
+from . import area, datasheet, layout, ngspice, optimize, pcf, schematic, sizing, tables, verilog_a
 
 
 def write_atomically(path, text):
@@ -102,6 +103,27 @@ def run_osdi(arguments):
     print(f"boxsizer: wrote {output}")
 
 
+def run_area(arguments):
+    block = arguments.block
+    design, build = Path("designs") / block, Path("build") / block
+    paths = {
+        "sizing_path": arguments.sizing or design / "sizing.toml",
+        "netlist_path": arguments.netlist or build / f"{block}.spice",
+        "gds_path": arguments.gds or build / f"{block}.gds",
+        "spec_path": arguments.spec or design / "spec.toml",
+    }
+    try:
+        report = area.build(block, progress=lambda line: print(line, file=sys.stderr, flush=True), **paths)
+    except area.AreaError as error:
+        print(f"boxsizer: {error}", file=sys.stderr)
+        return 1
+    if arguments.json:
+        print(json.dumps(area.data(report), indent=2))
+    else:
+        print(area.text(report), end="")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="boxsizer", description="Size analog blocks on IHP SG13G2 and write their views.")
     commands = top.add_subparsers(dest="command", metavar="command", required=True)
@@ -157,6 +179,16 @@ def parser():
     command.add_argument("source", type=Path, help="Verilog-A file, for example build/pcf_ota/pcf_ota.va")
     command.add_argument("-o", "--output", type=Path, help="library to write (default: the source with .osdi)")
     command.set_defaults(run=run_osdi)
+
+    # area
+    command = commands.add_parser("area", help="compare the predicted gate, capacitor and outline area with the layout")
+    command.add_argument("block", help="block name, for example pcf_ota")
+    command.add_argument("--sizing", type=Path, help="sizing file (default: designs/BLOCK/sizing.toml)")
+    command.add_argument("--netlist", type=Path, help="schematic netlist (default: build/BLOCK/BLOCK.spice)")
+    command.add_argument("--gds", type=Path, help="layout that make layout writes (default: build/BLOCK/BLOCK.gds)")
+    command.add_argument("--spec", type=Path, help="input of the sizing tool, for its outline estimate (default: designs/BLOCK/spec.toml)")
+    command.add_argument("--json", action="store_true", help="print the report as JSON")
+    command.set_defaults(run=run_area)
     return top
 
 

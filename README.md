@@ -29,6 +29,7 @@ The flow needs these tools on PATH, as the machine provides them: ngspice 45, xs
 | `make schematic` | build/pcf_ota/pcf_ota.sch, from the sizing file by `boxsizer schematic` |
 | `make netlist` | build/pcf_ota/pcf_ota.spice, the subcircuit that xschem writes with the kit's xschemrc |
 | `make layout` | build/pcf_ota/pcf_ota.gds and pcf_ota.lef, drawn by designs/pcf_ota/layout.tcl in Magic from the parameters that `boxsizer layout-tcl` writes |
+| `make area` | nothing, it prints the predicted gate, dummy, capacitor and outline area of the committed sizing next to those of build/pcf_ota/pcf_ota.gds, and the fill (see doc/area_report.md) |
 | `make checks` | nothing, it runs the project's own layout checks in layout_checks/ on build/pcf_ota/pcf_ota.gds |
 | `make model` | build/pcf_ota/pcf_ota.va, the Verilog-A model of the committed sizing at tt that `boxsizer verilog-a` writes, and pcf_ota.osdi, compiled from it by OpenVAF (see doc/pcf_ota_model.md) |
 | `make views` | copies the new sizing into designs/pcf_ota and renews the committed schematic, LEF and Verilog-A model from it |
