@@ -14,6 +14,8 @@ yet, the table names the pending row that stands for it, and you will see that
 row in the pending list that CI prints until the part passes.
 Row 14 was found by a random draw of small-signal sets after the population
 form of the loop figures had landed, and its figures come from that draw.
+Row 15 is finding 21 of the fourth review in *Design review of the
+architecture*.
 Figures in the failing cases of rows 1 to 13 are quoted from those two
 sources and were not rerun for this table. Equation and table numbers refer to *High gain two-stage
 amplifier with positive capacitive feedback compensation*.
@@ -280,3 +282,20 @@ amplifier with positive capacitive feedback compensation*.
        reaches unity, a gain with two falling crossings, a top coefficient of
        exactly zero, and a set with C3 = 0 whose margin is above 90 degrees.
        The code before the fix fails six of these eight tests.
+   * - 15
+     - A Monte Carlo miss at a crossing could not be listed as pending.
+     - medium
+     - The locked mc rows are held at the five corners, so ``signoff run``
+       never runs them at the six crossings. A pending row for one of them
+       names nothing that fails, which signoff reports as a failure of its
+       own.
+     - The mc bench is run once at each crossing outside CI with the sample
+       count and seeds of signoff's own run. A miss that stays becomes a row
+       of the project's own at that crossing (30 samples, its corner named,
+       with a reason), whose item may then stand in signoff/pending.
+     - The record in *pcf_ota at the crossings of the specification*
+       (doc/pcf_ota_crossings.md): ``signoff sim signoff/pcf_ota.toml mc``
+       at each of the six crossings with 30 samples. No sample latched or
+       had a right-half-plane pole, the least gain was 72.42 dB
+       (ff_cold_wcs) and the largest offset sigma 1.57 mV, so no row of the
+       project's own was needed.
