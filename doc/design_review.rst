@@ -293,8 +293,8 @@ amplifier with positive capacitive feedback compensation*.
        count and seeds of signoff's own run. A miss that stays becomes a row
        of the project's own at that crossing (30 samples, its corner named,
        with a reason), whose item may then stand in signoff/pending.
-     - The record in *pcf_ota at the crossings of the specification*
-       (doc/pcf_ota_crossings.md): ``signoff sim signoff/pcf_ota.toml mc``
+     - The record in *pcf_ota at the crossings of the specification*:
+       ``signoff sim signoff/pcf_ota.toml mc``
        at each of the six crossings with 30 samples. No sample latched or
        had a right-half-plane pole, the least gain was 72.42 dB
        (ff_cold_wcs) and the largest offset sigma 1.57 mV, so no row of the
