@@ -12,7 +12,7 @@ DESIGN := designs/pcf_ota
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-SOURCES := $(wildcard boxsizer/*.py)
+SOURCES := $(wildcard boxsizer/*.py boxsizer/blocks/*.py boxsizer/blocks/*/*.py)
 
 .PHONY: all install tables tables-check size schematic views netlist layout model checks area signoff test clean
 

@@ -314,23 +314,6 @@ def worst(rows):
     return chosen
 
 
-def estimates(loaded, spec):
-    """Dummy rows and outline of the sizing tool for one sizing file."""
-    groups = loaded.groups
-    finger = {name: group.finger_width_um for name, group in groups.items()}
-    fingers = {name: group.fingers for name, group in groups.items()}
-    units = {name: group.units for name, group in groups.items()}
-    length = {name: group.l_um for name, group in groups.items()}
-    rows = optimize.folded_rows(finger, fingers, units, length, spec)
-    dummies = {}
-    for row, members in optimize.ROWS.items():
-        first = members[0]
-        count = 2 * float(rows[row])
-        dummies[first] = (count, round(count * finger[first] * length[first], 6))
-    outline = float(optimize.outline_area(finger, fingers, units, length, loaded.cc_w_um, spec))
-    return dummies, outline, optimize.WIDTH_EXTRA_UM + loaded.cc_w_um
-
-
 def compare(loaded, instances, drawing, spec, sources, netlist_path="<netlist>"):
     um2 = drawing.um2
     owned = set()
@@ -371,7 +354,7 @@ def compare(loaded, instances, drawing, spec, sources, netlist_path="<netlist>")
             drawn_units=sum(a.placements for a in mine.values())))
 
     # Dummies of each group
-    predicted, outline, width = estimates(loaded, spec)
+    predicted, outline, width = spec.block.layout_estimates(loaded, spec)
     drawn = {}
     for cell, area in drawing.cells.items():
         match = DUMMY.fullmatch(cell)

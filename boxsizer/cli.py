@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import area, datasheet, layout, ngspice, optimize, pcf, schematic, sizing, tables, verilog_a
+from . import area, blocks, datasheet, layout, ngspice, openvaf, optimize, pcf, schematic, sizing, tables
 
 
 def write_atomically(path, text):
@@ -66,9 +66,9 @@ def run_size(arguments):
         print(f"boxsizer: {error}", file=sys.stderr)
         return 1
     output = arguments.output or spec.output
-    bare = optimize.without_wiring(spec)
+    bare = spec.block.without_wiring(spec)
     schematic = optimize.evaluate(best[None, :], bare, table_set)
-    text = optimize.sizing_text(spec, evaluation, command, schematic)
+    text = spec.block.sizing_text(spec, evaluation, command, schematic)
     sizing.parse(tomllib.loads(text), output)
     write_atomically(output, text)
     print(f"boxsizer: wrote {output} in {time.monotonic() - started:.0f} s")
@@ -76,28 +76,33 @@ def run_size(arguments):
 
 
 def run_datasheet(arguments):
-    plots_folder = arguments.output.parent / "datasheet"
-    text, plots = datasheet.build(arguments.folder, arguments.config, arguments.curves, plots_folder.name)
+    cell = arguments.folder.name
+    config = arguments.config or Path("signoff") / f"{cell}.toml"
+    output = arguments.output or Path("build") / cell / f"{cell}_datasheet.md"
+    plots_folder = output.parent / "datasheet"
+    text, plots = datasheet.build(arguments.folder, config, arguments.curves, plots_folder.name)
     for name, data in plots.items():
         write_atomically(plots_folder / name, data)
         print(f"boxsizer: wrote {plots_folder / name} ({len(data) // 1024} kB)")
-    write_atomically(arguments.output, text)
-    print(f"boxsizer: wrote {arguments.output} from {arguments.folder}")
+    write_atomically(output, text)
+    print(f"boxsizer: wrote {output} from {arguments.folder}")
 
 def run_verilog_a(arguments):
     command = f"boxsizer verilog-a {schematic.source_name(arguments.sizing)}"
     if arguments.spec:
         command += f" --spec {schematic.source_name(arguments.spec)}"
     spec = arguments.spec or Path(arguments.sizing).parent / "spec.toml"
-    text = verilog_a.write_model(arguments.sizing, spec, command)
-    output = arguments.output or Path("build") / sizing.CELL / f"{sizing.CELL}.va"
+    cell = sizing.load(arguments.sizing).cell
+    block = blocks.load(cell, parts=("write_verilog_a",))
+    text = block.write_verilog_a(arguments.sizing, spec, command)
+    output = arguments.output or Path("build") / cell / f"{cell}.va"
     write_atomically(output, text)
     print(f"boxsizer: wrote {output}")
 
 
 def run_osdi(arguments):
     output = arguments.output or Path(arguments.source).with_suffix(".osdi")
-    message = verilog_a.compile_model(arguments.source, output)
+    message = openvaf.compile_model(arguments.source, output)
     if message:
         print(message)
     print(f"boxsizer: wrote {output}")
@@ -130,20 +135,19 @@ def parser():
 
     # schematic
     command = commands.add_parser("schematic", help="write the xschem schematic of a sizing file")
-    command.add_argument("sizing", help="sizing file, for example designs/pcf_ota/sizing.toml")
+    command.add_argument("sizing", help="sizing file, for example designs/BLOCK/sizing.toml")
     command.add_argument("-o", "--output", type=Path, help="schematic to write (default: <cell>.sch beside the sizing file)")
     command.set_defaults(run=run_schematic)
 
     # layout-tcl
     command = commands.add_parser("layout-tcl", help="write the layout parameters of a sizing file for Magic")
-    command.add_argument("sizing", help="sizing file, for example designs/pcf_ota/sizing.toml")
+    command.add_argument("sizing", help="sizing file, for example designs/BLOCK/sizing.toml")
     command.add_argument("-o", "--output", type=Path, required=True, help="Tcl file to write")
     command.set_defaults(run=run_layout_tcl)
 
     # tables
     command = commands.add_parser("tables", help="build the device tables of every corner of a specification")
-    command.add_argument("limits", nargs="?", default="signoff/pcf_ota.limits.toml",
-                         help="specification or signoff configuration whose corners to build (default: %(default)s)")
+    command.add_argument("limits", help="specification or signoff configuration whose corners to build")
     command.add_argument("-o", "--output", type=Path, help="folder to write (default: build/tables, or tests/cases/tables with --slice)")
     command.add_argument("-j", "--jobs", type=int, help="ngspice runs at once (default and most: the cores this process may use)")
     command.add_argument("--slice", action="store_true", help="write the small slice of the unit tests, at tt on a coarse grid")
@@ -151,38 +155,38 @@ def parser():
 
     # size
     command = commands.add_parser("size", help="size a block for the smallest area that meets its specification")
-    command.add_argument("spec", help="the tool's input, for example designs/pcf_ota/spec.toml")
+    command.add_argument("spec", help="the tool's input, for example designs/BLOCK/spec.toml")
     command.add_argument("-o", "--output", type=Path, help="sizing file to write (default: the output that the input names)")
     command.set_defaults(run=run_size)
 
     # datasheet
-    command = commands.add_parser("datasheet", help="write the datasheet of pcf_ota from a signoff run")
-    command.add_argument("folder", metavar="run", nargs="?", type=Path, default=Path("build/signoff/pcf_ota"),
-                         help="folder of a finished signoff run (default: %(default)s)")
-    command.add_argument("-o", "--output", type=Path, default=Path("build/pcf_ota/pcf_ota_datasheet.md"),
-                         help="datasheet to write, with its plots in datasheet/ beside it (default: %(default)s)")
-    command.add_argument("--config", type=Path, default=Path("signoff/pcf_ota.toml"),
-                         help="signoff configuration of the run (default: %(default)s)")
+    command = commands.add_parser("datasheet", help="write the datasheet of a block from a signoff run")
+    command.add_argument("folder", metavar="run", type=Path,
+                         help="folder of a finished signoff run, named after its block, for example build/signoff/BLOCK")
+    command.add_argument("-o", "--output", type=Path,
+                         help="datasheet to write, with its plots in datasheet/ beside it (default: build/BLOCK/BLOCK_datasheet.md)")
+    command.add_argument("--config", type=Path,
+                         help="signoff configuration of the run (default: signoff/BLOCK.toml)")
     command.add_argument("--curves", type=Path,
                          help="signoff folder whose ac runs at tt hold the frequency curves (default: the run)")
     command.set_defaults(run=run_datasheet)
 
     # verilog-a
     command = commands.add_parser("verilog-a", help="write the Verilog-A model of a sizing file at tt")
-    command.add_argument("sizing", help="sizing file, for example designs/pcf_ota/sizing.toml")
+    command.add_argument("sizing", help="sizing file, for example designs/BLOCK/sizing.toml")
     command.add_argument("--spec", type=Path, help="the tool's input that names the tables (default: spec.toml beside the sizing file)")
-    command.add_argument("-o", "--output", type=Path, help="model to write (default: build/pcf_ota/pcf_ota.va)")
+    command.add_argument("-o", "--output", type=Path, help="model to write (default: build/BLOCK/BLOCK.va)")
     command.set_defaults(run=run_verilog_a)
 
     # osdi
     command = commands.add_parser("osdi", help="compile a Verilog-A model with OpenVAF")
-    command.add_argument("source", type=Path, help="Verilog-A file, for example build/pcf_ota/pcf_ota.va")
+    command.add_argument("source", type=Path, help="Verilog-A file, for example build/BLOCK/BLOCK.va")
     command.add_argument("-o", "--output", type=Path, help="library to write (default: the source with .osdi)")
     command.set_defaults(run=run_osdi)
 
     # area
     command = commands.add_parser("area", help="compare the predicted gate, capacitor and outline area with the layout")
-    command.add_argument("block", help="block name, for example pcf_ota")
+    command.add_argument("block", help="block name, as designs/ names its folder")
     command.add_argument("--sizing", type=Path, help="sizing file (default: designs/BLOCK/sizing.toml)")
     command.add_argument("--netlist", type=Path, help="schematic netlist (default: build/BLOCK/BLOCK.spice)")
     command.add_argument("--gds", type=Path, help="layout that make layout writes (default: build/BLOCK/BLOCK.gds)")
@@ -197,7 +201,7 @@ def main(argv=None):
     try:
         status = arguments.run(arguments)
     except (sizing.SizingError, tables.TableError, ngspice.NgspiceError, optimize.SpecError, pcf.PcfError,
-            datasheet.DatasheetError, verilog_a.VerilogAError) as error:
+            datasheet.DatasheetError, openvaf.VerilogAError, blocks.BlockError) as error:
         print(f"boxsizer: {error}", file=sys.stderr)
         return 2
     except OSError as error:

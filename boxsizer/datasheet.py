@@ -1,4 +1,4 @@
-# Datasheet of pcf_ota from a signoff run
+# Datasheet of a block from a signoff run
 
 import csv
 import json
@@ -13,25 +13,15 @@ from pathlib import Path
 import numpy as np
 from matplotlib import ticker
 
-from . import plot, topology
+from . import blocks, plot
 
-CELL = "pcf_ota"
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
 VERDICTS = ("PASS", "OPEN", "FAIL")
-CURVE_LOADS = ("5p", "50p")
 CURVE_TOLERANCE = 0.01
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-DESIGN = (
-    "pcf_ota is a fully differential two-stage amplifier with positive capacitive feedback compensation and "
-    "positive-feedback active loads, drawn in IHP SG13G2 with the thick-oxide devices sg13_hv_nmos and "
-    "sg13_hv_pmos and two cap_cmim compensation capacitors. The first stage is a PMOS pair with cross-coupled "
-    "NMOS loads, and the second stage is a cascoded PMOS pair into cross-coupled NMOS loads."
-)
-
 
 class DatasheetError(RuntimeError):
     """An input of the datasheet that is missing, garbled or disagrees with the specification."""
@@ -158,7 +148,10 @@ def load_spec(config):
                                   entry.get("params", {}).get("vicm"), own and "include" in top))
     if not rows:
         raise DatasheetError(f"{config} and what it includes hold no [[spec]] row")
-    return rows, corners, source
+    cells = [entry.get("name") for entry in top.get("cell", [])]
+    if len(cells) != 1 or not isinstance(cells[0], str):
+        raise DatasheetError(f"{config} must name exactly one [[cell]], not {cells}")
+    return rows, corners, source, cells[0]
 
 
 # Signoff's spec table
@@ -231,7 +224,7 @@ def check_entry(entry, limit, unit, where):
 
 # Signoff's report
 
-def read_report(path, entries):
+def read_report(path, entries, cell):
     if not path.is_file():
         raise DatasheetError(f"{path} does not exist; run signoff run first")
     try:
@@ -240,8 +233,8 @@ def read_report(path, entries):
         checks, figures, inputs = report["checks"], report["figures"], report["inputs"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: no report of signoff ({error})") from None
-    if name != CELL:
-        raise DatasheetError(f"{path}: the report is of {name}, not {CELL}")
+    if name != cell:
+        raise DatasheetError(f"{path}: the report is of {name}, not {cell}")
     if verdict not in VERDICTS:
         raise DatasheetError(f"{path}: the verdict {verdict} is not of a whole run")
     if "spec" not in checks:
@@ -272,12 +265,12 @@ def read_report(path, entries):
     # Take the outline of the layout from the lef check, where it ran
     size = ""
     for item in checks.get("lef", {}).get("items", []):
-        if item.get("name") == f"{CELL}/size" and item.get("status") == "pass":
+        if item.get("name") == f"{cell}/size" and item.get("status") == "pass":
             match = re.fullmatch(r"(\d+\.?\d*) by (\d+\.?\d*) um", item.get("text", ""))
             if not match:
                 raise DatasheetError(f"{path}: the LEF size '{item.get('text')}' is not 'W by H um'")
             size = f"{match[1]} by {match[2]} um"
-    layout = inputs.get(f"build/{CELL}/{CELL}.gds", "")
+    layout = inputs.get(f"build/{cell}/{cell}.gds", "")
     written = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(path.stat().st_mtime))
     return version, verdict, written, layout, size
 
@@ -326,12 +319,12 @@ def read_values(path, entries, corners):
     return values
 
 
-def read_run(folder, rows, corners):
+def read_run(folder, rows, corners, cell):
     folder = Path(folder)
     if not (folder / "report.json").is_file():
         raise DatasheetError(f"{folder / 'report.json'} does not exist; run signoff run first")
     entries = read_table(folder / "spec" / "table.md", rows)
-    version, verdict, written, layout, size = read_report(folder / "report.json", entries)
+    version, verdict, written, layout, size = read_report(folder / "report.json", entries, cell)
     values = read_values(folder / "spec" / "values.csv", entries, corners)
     return Run(folder, version, verdict, written, layout, entries, values, size)
 
@@ -500,14 +493,19 @@ def build(run_folder, config, curve_folder=None, plots_prefix="datasheet"):
     """The datasheet as markdown, and its plots as {file name: PNG bytes}."""
     run_folder = Path(run_folder)
     curve_folder = Path(curve_folder) if curve_folder else run_folder
-    rows, corners, source = load_spec(config)
-    run = read_run(run_folder, rows, corners)
+    rows, corners, source, cell = load_spec(config)
+    try:
+        topology = blocks.topology(cell)
+    except blocks.BlockError as error:
+        raise DatasheetError(f"{config}: {error}") from None
+    run = read_run(run_folder, rows, corners, cell)
+    gain_row, margin_row = topology.GAIN_ROW, topology.MARGIN_ROW
     entries = {entry.row.name: entry for entry in run.entries}
     run_name = f"signoff run {run_folder}, {run.verdict}, {run.written}"
     plots, lines = {}, []
 
     # Title and origin
-    lines += [f"# {CELL} datasheet", "", DESIGN, ""]
+    lines += [f"# {cell} datasheet", "", topology.DESCRIPTION, ""]
     origin = (f"This datasheet is generated by `boxsizer datasheet` from the specification in {source} and the "
               f"signoff run in {run_folder}. The run was made by signoff {run.version}, ended in SIGNOFF "
               f"{run.verdict}, and wrote its report on {run.written}")
@@ -578,33 +576,33 @@ def build(run_folder, config, curve_folder=None, plots_prefix="datasheet"):
               + (f", and the frequency curves from the ac runs in {curve_folder}." if curve_folder != run_folder else ".")
               + " Each plot names its source in its second line.", ""]
     lines += ["### Gain and phase margin over the loads", ""]
-    if entries["phase_margin"].measured and entries["dc_gain"].measured:
-        margins = {(corner, load_pf(place)): value for value, corner, place in run.values["phase_margin"]}
+    if entries[margin_row].measured and entries[gain_row].measured:
+        margins = {(corner, load_pf(place)): value for value, corner, place in run.values[margin_row]}
         gains = {}
-        for _, corner, place in run.values["phase_margin"]:
+        for _, corner, place in run.values[margin_row]:
             folder = run_folder / "spec" / "ac" / place.replace(" ", "_").replace("=", "_")
             gains[(corner, load_pf(place))] = printed(folder / "run.log", "gain_db")
 
-        # Hold the logs to the dc_gain row
-        for value, corner, place in run.values["dc_gain"]:
+        # Hold the logs to the gain row
+        for value, corner, place in run.values[gain_row]:
             logged = gains.get((corner, load_pf(place)))
             if logged is None or abs(logged - value) > 1e-4 * abs(value):
                 raise DatasheetError(f"{run_folder}: the ac run log at {place} gives gain_db {logged}, "
-                                     f"where values.csv gives dc_gain {value}")
-        series = [("gain_db (dB)", entries["dc_gain"].row, gains), ("pm_deg (deg)", entries["phase_margin"].row, margins)]
+                                     f"where values.csv gives {gain_row} {value}")
+        series = [("gain_db (dB)", entries[gain_row].row, gains), ("pm_deg (deg)", entries[margin_row].row, margins)]
         plots["gain_phase_loads.png"] = plot_loads(series, corners, run_name)
         lines += ["The phase margin is the phase_margin row of values.csv. The gain at the loads other than "
                   f"{with_unit(entries['dc_gain'].row.at.get('cload'), 'F')} is no row of the specification, so it is read from the "
                   "log of each ac run. The logs are checked against dc_gain where that row has values.", "",
                   f"![gain_db and pm_deg against the load]({plots_prefix}/gain_phase_loads.png)", ""]
     else:
-        lines += ["dc_gain or phase_margin was not measured in this run, so this plot is not drawn.", ""]
+        lines += [f"{gain_row} or {margin_row} was not measured in this run, so this plot is not drawn.", ""]
 
     # Frequency curves
     lines += ["### Open-loop gain and phase", ""]
-    gbw_values = {place: value for name in ("gbw", "gbw_50p") for value, _, place in run.values.get(name, [])}
+    gbw_values = {place: value for name in topology.UNITY_ROWS.values() for value, _, place in run.values.get(name, [])}
     curves, crossings = {}, []
-    for load in CURVE_LOADS:
+    for load in topology.UNITY_ROWS:
         place = f"tt cload={load}"
         if place not in gbw_values:
             lines += [f"The run measured no GBW at {place}, so its curve is not drawn.", ""]

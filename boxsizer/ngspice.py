@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import tempfile
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -46,7 +45,7 @@ def kit_spiceinit(deck):
 
 
 def render_bench(bench, netlist, models=(), **parameters):
-    """Return a bench deck as text, with pcf_ota read from netlist and the parameters defined last."""
+    """Return a bench deck as text, with the block read from netlist and the parameters defined last."""
     lines = Path(bench).read_text().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     values = " ".join(f"{name}={value}" for name, value in parameters.items())

@@ -105,6 +105,14 @@ def r2_nominal(gds5, gm7, gmb7, gds7, gds9a):
     return 1 / (2 * gds9a + 1 / cascode_resistance(gds5, gm7, gmb7, gds7))
 
 
+@checked
+def cascode_pole(gm7, gmb7, c3):
+    """Pole of the cascode node N3, (gm7 + gmb7)/C3 in rad/s, infinite where C3 is zero."""
+    if isinstance(c3, np.ndarray):
+        return np.where(c3 > 0, (gm7 + gmb7) / np.where(c3 > 0, c3, 1.0), np.inf)
+    return math.inf if c3 == 0 else (gm7 + gmb7) / c3
+
+
 # Node capacitances, (8) to (10)
 
 @checked
@@ -381,7 +389,7 @@ class SmallSignal:
     @property
     def cascode_pole(self):
         """(gm7 + gmb7)/C3 in rad/s, infinite where C3 is zero."""
-        return math.inf if self.c3 == 0 else (self.gm7 + self.gmb7) / self.c3
+        return cascode_pole(self.gm7, self.gmb7, self.c3)
 
     @property
     def dc_gain(self):

@@ -6,30 +6,12 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import blocks
+
 # Shortest drawn channel of the kit's thick-oxide devices, in um
 MIN_LENGTH_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
 MIN_FINGER_WIDTH_UM = 0.15
 KIT = "ihp-sg13g2"
-CELL = "pcf_ota"
-
-# Device groups of pcf_ota and the instances each one sizes
-PCF_OTA_GROUPS = {
-    "pair": ("sg13_hv_pmos", ["M1", "M2"]),
-    "load1a": ("sg13_hv_nmos", ["M3a", "M4a"]),
-    "load1b": ("sg13_hv_nmos", ["M3b", "M4b"]),
-    "driver": ("sg13_hv_pmos", ["M5", "M6"]),
-    "cascode": ("sg13_hv_pmos", ["M7", "M8"]),
-    "load2a": ("sg13_hv_nmos", ["M9a", "M10a"]),
-    "load2b": ("sg13_hv_nmos", ["M9b", "M10b"]),
-    "tail1": ("sg13_hv_pmos", ["Mt1"]),
-    "tail2": ("sg13_hv_pmos", ["Mt2"]),
-    "ref": ("sg13_hv_pmos", ["MB1"]),
-    "casbias": ("sg13_hv_pmos", ["MB2"]),
-    "casdiode": ("sg13_hv_nmos", ["MB3"]),
-}
-
-# Mirror outputs of the reference diode and the branch current each one sets
-MIRRORS = {"tail1": "tail1_ua", "tail2": "tail2_ua", "casbias": "casbias_ua"}
 
 
 class SizingError(ValueError):
@@ -75,6 +57,7 @@ class Sizing:
     currents: dict
     cc_w_um: float
     cc_l_um: float
+    topology: object = None
     groups: dict = field(default_factory=dict)
     predicted: dict = field(default_factory=dict)
 
@@ -151,13 +134,15 @@ def parse(data, path="<sizing>"):
     if not root.is_dir():
         raise SizingError(path, "kit", f"{kit!r} is not installed under PDK_ROOT ({root.parent})")
     if kit != KIT:
-        raise SizingError(path, "kit", f"{kit!r} has no devices for {CELL}, which is sized on {KIT} only")
-    if data["cell"] != CELL:
-        raise SizingError(path, "cell", f"{data['cell']!r} has no topology; the tool knows {CELL!r} only")
+        raise SizingError(path, "kit", f"{kit!r} has no devices for {data['cell']}, which is sized on {KIT} only")
+    try:
+        topology = blocks.topology(data["cell"])
+    except blocks.BlockError as error:
+        raise SizingError(path, "cell", f"{data['cell']!r} has no topology ({error})") from None
 
     bias = _table(data, "bias", path)
     currents_table = _table(data, "currents", path)
-    currents = {key: _number(currents_table, key, path, "currents.") for key in MIRRORS.values()}
+    currents = {key: _number(currents_table, key, path, "currents.") for key in topology.MIRRORS.values()}
     capacitor = _table(data, "capacitor", path)
     sizing = Sizing(
         path=Path(path),
@@ -168,14 +153,15 @@ def parse(data, path="<sizing>"):
         currents=currents,
         cc_w_um=_number(capacitor, "w_um", path, "capacitor."),
         cc_l_um=_number(capacitor, "l_um", path, "capacitor."),
+        topology=topology,
         predicted=data.get("predicted", {}),
     )
 
     groups = _table(data, "group", path)
     for name in groups:
-        if name not in PCF_OTA_GROUPS:
+        if name not in topology.GROUPS:
             raise SizingError(path, f"group.{name}", f"not a device group of {sizing.cell}")
-    for name, (model, devices) in PCF_OTA_GROUPS.items():
+    for name, (model, devices) in topology.GROUPS.items():
         if name not in groups:
             raise SizingError(path, f"group.{name}", "missing")
         sizing.groups[name] = _group(groups[name], name, model, devices, path)
@@ -212,11 +198,12 @@ def _group(table, name, model, devices, path):
 
 
 def _check_mirrors(sizing, path):
-    ref = sizing.groups["ref"]
-    for name, current in MIRRORS.items():
+    reference = sizing.topology.REFERENCE
+    ref = sizing.groups[reference]
+    for name, current in sizing.topology.MIRRORS.items():
         group = sizing.groups[name]
         if abs(group.l_um - ref.l_um) > 1e-9 or abs(group.finger_width_um - ref.finger_width_um) > 1e-9:
-            raise SizingError(path, f"group.{name}", "a mirror output must have the length and finger width of group.ref")
+            raise SizingError(path, f"group.{name}", f"a mirror output must have the length and finger width of group.{reference}")
         ratio = group.fingers / ref.fingers
         expected = sizing.ibias_ua * ratio
         if abs(sizing.currents[current] - expected) > 0.01 * expected:

@@ -1,9 +1,14 @@
 # Device tables
 
 import math
+import mmap
+import os
 import re
 import shutil
+import struct
 import tomllib
+import zipfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .sizing import KIT, MIN_LENGTH_UM
+from .sizing import MIN_LENGTH_UM
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -29,6 +34,10 @@ BIAS_QUANTITIES = ("vth", "vdsat")
 # Quantities that grow exponentially below threshold, interpolated in their logarithm
 LOG_QUANTITIES = ("id", "gm", "gmb", "gds", "sid", "sfl")
 TINY = 1e-38
+LN2 = math.log(2.0)
+
+# Lagrange denominators of each axis, by axis and stencil size
+SPANS = {}
 
 # Finger widths of the width correction, each swept at a few VSB beside the main table
 OTHER_FINGERS_UM = (2.0, 2.5, 3.0, 4.0, 10.0)
@@ -258,7 +267,13 @@ def build_corner(corner, grid, folder, about):
     for key, values in arrays.items():
         if values.dtype.kind == "f" and not np.all(np.isfinite(values)):
             raise TableError(f"{deck}: {key} holds values that are not finite")
-    np.savez(Path(folder, f"{corner.key}.npz"), **arrays)
+
+    # Write beside the old file and rename, so that a run that has the old one mapped keeps it whole
+    final = Path(folder, f"{corner.key}.npz")
+    partial = final.with_suffix(".npz.partial")
+    with open(partial, "wb") as stream:
+        np.savez(stream, **arrays)
+    os.replace(partial, final)
     shutil.rmtree(run_folder)
     print(f"tables: {corner.key} done in {done.seconds:.1f} s, ngspice peak {done.peak_mb:.0f} MB", flush=True)
     return done.seconds, done.peak_mb
@@ -335,6 +350,91 @@ class Point:
         return {q: v if q in BIAS_QUANTITIES else v * w_um for q, v in self.values.items()}
 
 
+# Table files mapped in place
+
+LOCAL_HEADER = b"PK\x03\x04"
+CHECK_CHUNK = 1 << 23
+
+
+def not_a_table(path, reason):
+    return TableError(f"{path}: not a table file ({reason})")
+
+
+def member_array(path, stream, whole, member, buffer):
+    """One stored member of an .npz file as an array on the file's map, after its CRC is checked."""
+    name = member.filename
+    if member.compress_type != zipfile.ZIP_STORED:
+        raise TableError(f"{path}: {name} is compressed, and only a stored member can be mapped; "
+                         "write the tables with np.savez, not np.savez_compressed")
+
+    # Find the data past the local header, whose extra field need not match the central directory's
+    if not 0 <= member.header_offset <= len(whole) - 30:
+        raise not_a_table(path, f"the local header of {name} would lie at byte {member.header_offset}")
+    stream.seek(member.header_offset)
+    local = stream.read(30)
+    if len(local) < 30 or local[:4] != LOCAL_HEADER:
+        raise not_a_table(path, f"no local header of {name} at byte {member.header_offset}")
+    name_size, extra_size = struct.unpack("<HH", local[26:30])
+    start = member.header_offset + 30 + name_size + extra_size
+    end = start + member.file_size
+    if end > len(whole):
+        raise not_a_table(path, f"{name} runs past the end of the file")
+
+    # Check the CRC through plain reads, so that the check leaves none of the map resident
+    stream.seek(start)
+    view = memoryview(buffer)
+    remaining, crc = member.file_size, 0
+    while remaining:
+        count = stream.readinto(view[:min(remaining, len(buffer))])
+        if not count:
+            raise not_a_table(path, f"{name} is cut short")
+        crc = zlib.crc32(view[:count], crc)
+        remaining -= count
+    if crc != member.CRC:
+        raise not_a_table(path, f"CRC of {name} is {crc:08x}, not {member.CRC:08x}")
+
+    # Read the .npy header and map what follows it
+    stream.seek(start)
+    try:
+        version = np.lib.format.read_magic(stream)
+        if version == (1, 0):
+            shape, fortran, dtype = np.lib.format.read_array_header_1_0(stream)
+        elif version == (2, 0):
+            shape, fortran, dtype = np.lib.format.read_array_header_2_0(stream)
+        else:
+            raise ValueError(f".npy version {version[0]}.{version[1]} is not read here")
+    except ValueError as error:
+        raise not_a_table(path, f"{name}: {error}") from None
+    if dtype.hasobject:
+        raise not_a_table(path, f"{name} holds Python objects")
+    if fortran and len(shape) > 1:
+        raise not_a_table(path, f"{name} is stored in Fortran order, which a lookup can't use in place")
+    offset = stream.tell()
+    count = math.prod(shape)
+    if offset + count * dtype.itemsize != end:
+        raise not_a_table(path, f"{name} gives {shape} of {dtype}, which is not its {member.file_size} bytes")
+    array = np.frombuffer(whole, dtype=dtype, count=count, offset=offset).reshape(shape)
+
+    # Copy the scalars and axes, which are small, so that they are aligned and writable like any array
+    return array.copy() if array.ndim < 2 else array
+
+
+def mapped(path):
+    """Members of an uncompressed .npz file by name; the quantities stay on a read-only map of the file."""
+    try:
+        with zipfile.ZipFile(path) as archive:
+            members = archive.infolist()
+        stream = open(path, "rb")
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such file; run `make tables` first") from None
+    except (zipfile.BadZipFile, OSError, ValueError, EOFError) as error:
+        raise not_a_table(path, error) from None
+    with stream:
+        whole = mmap.mmap(stream.fileno(), 0, access=mmap.ACCESS_READ)
+        buffer = bytearray(CHECK_CHUNK)
+        return {member.filename.removesuffix(".npy"): member_array(path, stream, whole, member, buffer) for member in members}
+
+
 class Tables:
     """Table sets of every corner, read from a folder that `boxsizer tables` wrote."""
 
@@ -368,13 +468,7 @@ class Tables:
 
     @staticmethod
     def read(path):
-        try:
-            with np.load(path, allow_pickle=False) as data:
-                arrays = {key: data[key] for key in data.files}
-        except FileNotFoundError:
-            raise TableError(f"{path}: no such file; run `make tables` first") from None
-        except (ValueError, OSError, EOFError) as error:
-            raise TableError(f"{path}: not a table file ({error})") from None
+        arrays = mapped(path)
         for key in ("vgs", "vds", "vsb", "finger_width_um", "fingers", "other_fingers_um", "finger_vsb"):
             if key not in arrays:
                 raise TableError(f"{path}: has no {key}")
@@ -386,6 +480,8 @@ class Tables:
             for quantity in QUANTITIES:
                 if arrays[f"{device}/{quantity}"].shape != expected:
                     raise TableError(f"{path}: {device}/{quantity} has shape {arrays[f'{device}/{quantity}'].shape}, not {expected}")
+                if arrays[f"{device}/{quantity}"].dtype != np.dtype("<f4"):
+                    raise TableError(f"{path}: {device}/{quantity} holds {arrays[f'{device}/{quantity}'].dtype}, not float32")
             expected = (arrays["other_fingers_um"].size, expected[0], arrays["finger_vsb"].size) + expected[2:]
             for quantity in FINGER_QUANTITIES:
                 key = f"{device}/fingers/{quantity}"
@@ -411,9 +507,8 @@ class Tables:
         along_vds, vds_weights = stencil(table["vds"], vds, "VDS")
         columns = {}
         for quantity in QUANTITIES:
-            block = table[f"{device}/{quantity}"][along_l, along_vsb, along_vds].astype(float)
-            if quantity in LOG_QUANTITIES:
-                block = np.log(np.maximum(block, TINY))
+            block = table[f"{device}/{quantity}"][along_l, along_vsb, along_vds]
+            block = logarithm(block) if quantity in LOG_QUANTITIES else block.astype(float)
             value = np.einsum("i,j,k,ijkv->v", l_weights, vsb_weights, vds_weights, block)
             if quantity in LOG_QUANTITIES:
                 value = np.exp(value)
@@ -470,48 +565,116 @@ class Tables:
 
 # Lookups of many points at once
 
+def logarithm(values):
+    """Natural log in double precision of single-precision values raised to TINY, within 1e-7.
+
+    On the development machine, which has no AVX-512, numpy took 4 to 10 ns for the log of a double
+    and 2.6 ns for that of a single, and the logs of the nodes cost more than their gather. The log
+    of the mantissa is therefore taken in single precision and the exponent added exactly. Zero,
+    subnormal, negative and non-finite values take the double-precision way.
+    """
+    bits = np.ascontiguousarray(values, dtype=np.float32).view(np.int32)
+    field = bits >> 23
+    mantissa = bits & 0x7FFFFF
+    mantissa |= 0x3F800000
+    mantissa = mantissa.view(np.float32)
+    np.log(mantissa, out=mantissa)
+    found = np.multiply(field - 127, LN2)
+    found += mantissa
+    if field.size and (field.min() <= 0 or field.max() >= 255):
+        odd = (field <= 0) | (field >= 255)
+        with np.errstate(invalid="ignore"):
+            found[odd] = np.log(np.maximum(bits[odd].view(np.float32).astype(float), TINY))
+    return found
+
+
 def stencils(axis, values, name, points=4):
     """Start indices and Lagrange weights of 4-node stencils for an array of values on axis."""
     values = np.asarray(values, dtype=float)
-    low, high = float(axis[0]), float(axis[-1])
+    axis = np.asarray(axis, dtype=float)
+    low, high = axis[0], axis[-1]
     tolerance = 1e-9 * max(1.0, abs(high))
-    outside = ~np.isfinite(values) | (values < low - tolerance) | (values > high + tolerance)
-    if outside.any():
-        worst = values[outside].flat[0]
+
+    # Compare so that NaN fails too
+    inside = (values >= low - tolerance) & (values <= high + tolerance)
+    if not inside.all():
+        worst = values[~inside].flat[0]
         raise TableError(f"{name} = {worst:g} lies outside the table's range {low:g} to {high:g}")
     size = min(points, len(axis))
-    position = np.searchsorted(axis, values, side="right") - 1
-    start = np.clip(position - (size // 2 - 1), 0, len(axis) - size)
-    nodes = np.asarray(axis, dtype=float)[start[..., None] + np.arange(size)]
-    weights = np.ones(values.shape + (size,))
-    for i in range(size):
-        for j in range(size):
-            if i != j:
-                weights[..., i] *= (values - nodes[..., j]) / (nodes[..., i] - nodes[..., j])
-    return start, weights
+    start = np.minimum(np.maximum(axis.searchsorted(values, side="right") - size // 2, 0), len(axis) - size)
+
+    # Each weight is the product of the differences to the other nodes over the same product
+    # taken at the node, which depends on the axis alone and is kept for every start
+    key = (axis.tobytes(), size)
+    if key not in SPANS:
+        nodes = np.lib.stride_tricks.sliding_window_view(axis, size)
+        SPANS[key] = np.prod(nodes[:, :, None] - nodes[:, None, :] + np.eye(size), axis=-1)
+    differences = values[..., None] - axis[start[..., None] + np.arange(size)]
+    products = np.ones(differences.shape)
+    for node in range(size):
+        for other in range(size):
+            if other != node:
+                products[..., node] *= differences[..., other]
+    return start, products / SPANS[key][start]
 
 
-def lagrange(nodes, values, at):
-    """Value and slope at 'at' of the polynomial through nodes and values (last axis), for arrays."""
+def divided_differences(nodes, values):
+    """Coefficients of the Newton form of the polynomial through nodes and values (last axis), for arrays."""
+    found = np.array(values, dtype=float)
     size = nodes.shape[-1]
-    total = np.zeros(np.shape(at))
-    slope = np.zeros(np.shape(at))
-    for i in range(size):
-        basis = np.ones(np.shape(at))
-        derivative = np.zeros(np.shape(at))
-        for j in range(size):
-            if i == j:
-                continue
-            factor = (at - nodes[..., j]) / (nodes[..., i] - nodes[..., j])
-            derivative = derivative * factor + basis / (nodes[..., i] - nodes[..., j])
-            basis = basis * factor
-        total = total + values[..., i] * basis
-        slope = slope + values[..., i] * derivative
-    return total, slope
+    for level in range(1, size):
+        found[..., level:] = (found[..., level:] - found[..., level - 1:-1]) / (nodes[..., level:] - nodes[..., :size - level])
+    return found
+
+
+def newton_form(nodes, coefficients, at):
+    """Value and slope at 'at' of the polynomial of divided_differences(), for arrays."""
+    value, slope = coefficients[..., -1], np.zeros(np.shape(at))
+    for index in range(nodes.shape[-1] - 2, -1, -1):
+        offset = at - nodes[..., index]
+        slope = slope * offset + value
+        value = value * offset + coefficients[..., index]
+    return value, slope
+
+
+def plan(shape, along, weights):
+    """Flat index of the first node, offsets of every node, and their weights, of stencils over the
+    leading axes of an array of shape, for flat arrays of points.
+
+    The weights multiply in the order of the axes, and the nodes are laid out with the first axis
+    fastest. Nodes far apart in memory then follow each other, so that a gather has many cache
+    lines in flight, not four nodes of one line at a time.
+    """
+    count = len(along)
+    strides = [math.prod(shape[axis + 1:]) for axis in range(count)]
+    first = sum(start.astype(np.intp) * stride for start, stride in zip(along, strides))
+    offsets = np.zeros((), dtype=np.intp)
+    for part, stride in reversed(list(zip(weights, strides))):
+        offsets = offsets[..., None] + np.arange(part.shape[-1], dtype=np.intp) * stride
+    product = 1.0
+    for axis, part in enumerate(weights):
+        product = product * part.reshape(part.shape[:1] + (1,) * axis + part.shape[1:] + (1,) * (count - axis - 1))
+    product = product.transpose((0,) + tuple(range(count, 0, -1))).reshape(len(product), -1)
+    return first, offsets.ravel(), product
+
+
+def subset(stencil, which):
+    """The stencil of plan() for some of its points."""
+    first, offsets, weights = stencil
+    return first[which], offsets, weights[which]
+
+
+def contract(values, weights):
+    """Weighted sums over the last axis of values (..., points, count, nodes) with weights (points, nodes)."""
+    return np.matmul(values, weights[:, :, None])[..., 0]
 
 
 class Device:
-    """One device at one corner, looked up for arrays of biases; quantities per um of width."""
+    """One device at one corner, looked up for arrays of biases; quantities per um of width.
+
+    The quantities stay on the table file's map in single precision. A lookup takes only the
+    nodes around each point, and converts and interpolates them in double precision.
+    """
 
     def __new__(cls, tables, device, corner):
         cache = tables.__dict__.setdefault("devices", {})
@@ -525,40 +688,86 @@ class Device:
         if device not in DEVICES:
             raise TableError(f"no tables for device '{device}'; the tables hold {', '.join(DEVICES)}")
         table = tables.table(corner)
-        self.device, self.corner = device, corner
+        self.device, self.corner, self.table = device, corner, table
         self.width = float(table["finger_width_um"]) * int(table["fingers"])
         self.lengths = table[f"{device}/l_um"].astype(float)
         self.log_lengths = np.log(self.lengths)
         self.vsb, self.vds, self.vgs = (table[key].astype(float) for key in ("vsb", "vds", "vgs"))
-        self.data = {}
-        for quantity in QUANTITIES:
-            values = table[f"{device}/{quantity}"].astype(float)
-            if quantity in LOG_QUANTITIES:
-                values = np.log(np.maximum(values, TINY)) - math.log(self.width)
-            elif quantity not in BIAS_QUANTITIES:
-                values = values / self.width
-            self.data[quantity] = values
-        self.stack = np.ascontiguousarray(np.stack([self.data[q] for q in QUANTITIES], axis=-1))
-        self.position = {q: i for i, q in enumerate(QUANTITIES)}
+        self.finger_vsb = table["finger_vsb"].astype(float)
+        self.shape = table[f"{device}/id"].shape
 
-        # Width correction: log of each quantity per width at another finger width over the
-        # same at the table's own, in 1/(finger width), with the table's own width as zero
+        # Take through four-byte views without a float type: a member can start at any byte of
+        # the file, and numpy copies a whole misaligned float array before it takes from it
+        self.items = {q: table[f"{device}/{q}"].reshape(-1).view("S4") for q in QUANTITIES}
+
+        # Corners that share a table file share its width correction
+        shared = next((other for other in tables.devices.values() if other.device == device and other.table is table), None)
+        if shared is None:
+            self.inverse_fingers, self.correction = self.width_correction(table, corner)
+        else:
+            self.inverse_fingers, self.correction = shared.inverse_fingers, shared.correction
+        self.shifted = {q: self.correction[index].reshape(-1) for index, q in enumerate(FINGER_QUANTITIES)}
+
+        # VGS nodes that vgs_for_current() reads around its guess
+        self.window = min(len(self.vgs), 10)
+
+    def width_correction(self, table, corner):
+        """Nodes in 1/(finger width) and, in single precision, the log of each quantity per width at
+        each finger width over the same at the table's own, shape (quantity, finger, L, VSB, VDS, VGS)."""
         own = float(table["finger_width_um"])
         others = table["other_fingers_um"].astype(float)
-        self.finger_vsb = table["finger_vsb"].astype(float)
         rows = [int(np.argmin(np.abs(self.vsb - v))) for v in self.finger_vsb]
         if any(abs(self.vsb[row] - v) > 1e-6 for row, v in zip(rows, self.finger_vsb)):
             raise TableError(f"corner {corner}: the VSB of the width correction is not on the table's VSB grid")
         order = np.argsort(1 / np.append(others, own))
-        self.inverse_fingers = (1 / np.append(others, own))[order]
-        corrections = []
-        for quantity in FINGER_QUANTITIES:
-            other = np.log(np.maximum(table[f"{device}/fingers/{quantity}"].astype(float), TINY))
+        shape = (len(self.lengths), len(self.finger_vsb), len(self.vds), len(self.vgs))
+        correction = np.empty((len(FINGER_QUANTITIES), len(order)) + shape, dtype=np.float32)
+        for index, quantity in enumerate(FINGER_QUANTITIES):
+            other = np.log(np.maximum(table[f"{self.device}/fingers/{quantity}"].astype(float), TINY))
             other -= np.log(others * int(table["fingers"]))[:, None, None, None, None]
-            base = self.data[quantity][:, rows]
-            stacked = np.concatenate([other - base[None], np.zeros((1,) + base.shape)], axis=0)
-            corrections.append(stacked[order])
-        self.correction = np.ascontiguousarray(np.stack(corrections, axis=-1))
+            base = np.log(np.maximum(table[f"{self.device}/{quantity}"][:, rows].astype(float), TINY)) - math.log(self.width)
+            correction[index] = np.concatenate([other - base[None], np.zeros((1,) + base.shape)])[order]
+        return (1 / np.append(others, own))[order], correction
+
+    def take(self, quantities, stencil, nodes, vgs_weights=None):
+        """Quantities at VGS nodes (points, count), interpolated over the stencil of plane(): the log
+        per width for LOG_QUANTITIES, as they are for BIAS_QUANTITIES, per width for the rest.
+
+        Returns the quantities in the order of the values, log ones first, and the values (quantities,
+        points, count), or (quantities, points) interpolated over the nodes with vgs_weights.
+        """
+        first, offsets, weights = stencil
+        quantities = sorted(quantities, key=lambda q: (q not in LOG_QUANTITIES, q in BIAS_QUANTITIES))
+        index = (first[:, None] + nodes)[:, :, None] + offsets
+        if vgs_weights is not None:
+            # One product over all nodes, which is faster than two over small axes
+            weights = (vgs_weights[:, :, None] * weights[:, None, :]).reshape(len(weights), -1)
+            index = index.reshape(len(index), 1, -1)
+        taken = np.empty((len(quantities),) + index.shape, dtype="S4")
+        for row, quantity in enumerate(quantities):
+            self.items[quantity].take(index, out=taken[row], mode="clip")
+
+        # Widen to double precision, the log quantities through their log
+        taken = taken.view(np.float32)
+        logs = sum(q in LOG_QUANTITIES for q in quantities)
+        widths = len(quantities) - sum(q in BIAS_QUANTITIES for q in quantities)
+        parts = [logarithm(taken[:logs])] if logs else []
+        parts += [taken[logs:].astype(float)] if logs < len(quantities) else []
+        values = np.concatenate([contract(part, weights) for part in parts])
+        values[:logs] -= math.log(self.width)
+        values[logs:widths] /= self.width
+        return quantities, values if vgs_weights is None else values[..., 0]
+
+    def shifts(self, quantities, stencil, nodes, vgs_weights=None):
+        """Log corrections of quantities at VGS nodes (points, count) over the stencil of
+        finger_plane(), shape (quantities, points, count), or (quantities, points) as in take()."""
+        first, offsets, weights = stencil
+        index = (first[:, None] + nodes)[:, :, None] + offsets
+        if vgs_weights is not None:
+            weights = (vgs_weights[:, :, None] * weights[:, None, :]).reshape(len(weights), -1)
+            index = index.reshape(len(index), 1, -1)
+        values = contract(np.stack([self.shifted[q].take(index, mode="clip") for q in quantities]).astype(float), weights)
+        return values if vgs_weights is None else values[..., 0]
 
     def finger_weights(self, finger_um):
         """Weights of the width-correction nodes for arrays of finger widths, linear in 1/width."""
@@ -578,37 +787,6 @@ class Device:
         np.put_along_axis(weights, node[..., None] + 1, share[..., None], axis=-1)
         return weights
 
-    def corrections(self, l_um, vds, vsb, finger_um, vgs=None, only=None):
-        """Log corrections of id, gm and gds for a finger width, at one VGS or over the VGS axis.
-
-        only, where given, names the one quantity to correct, and the result then has no last axis.
-        """
-        l_um, vds, vsb, finger_um = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb, finger_um)))
-
-        # The correction changes slowly, so it is taken linearly in VSB, VDS and 1/(finger width)
-        all_weights = self.finger_weights(finger_um)
-        first = np.clip(np.argmax(all_weights > 0, axis=-1), 0, all_weights.shape[-1] - 2)
-        f_weights = np.take_along_axis(all_weights, first[..., None] + np.arange(2), axis=-1)
-        along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
-        along_b, b_weights = stencils(self.finger_vsb, np.clip(vsb, self.finger_vsb[0], self.finger_vsb[-1]), "VSB", points=2)
-        along_d, d_weights = stencils(self.vds, vds, "VDS", points=2)
-        fi = (first[..., None] + np.arange(2))[..., :, None, None, None]
-        li = (along_l[..., None] + np.arange(l_weights.shape[-1]))[..., None, :, None, None]
-        bi = (along_b[..., None] + np.arange(b_weights.shape[-1]))[..., None, None, :, None]
-        di = (along_d[..., None] + np.arange(d_weights.shape[-1]))[..., None, None, None, :]
-        weights = (f_weights[..., :, None, None, None] * l_weights[..., None, :, None, None]
-                   * b_weights[..., None, None, :, None] * d_weights[..., None, None, None, :])
-        table = self.correction if only is None else self.correction[..., FINGER_QUANTITIES.index(only)]
-        last = "" if only is None else None
-        if vgs is None:
-            block = table[fi, li, bi, di]
-            return np.einsum("...fijk,...fijkv" + ("q->...vq" if last is not None else "->...v"), weights, block)
-        along_g, g_weights = stencils(self.vgs, vgs, "VGS")
-        gi = (along_g[..., None] + np.arange(g_weights.shape[-1]))[..., None, None, None, None, :]
-        block = table[fi[..., None], li[..., None], bi[..., None], di[..., None], gi]
-        weights = weights[..., None] * g_weights[..., None, None, None, None, :]
-        return np.einsum("...fijkv,...fijkv" + ("q->...q" if last is not None else "->..."), weights, block)
-
     def log_lengths_of(self, l_um):
         l_um = np.asarray(l_um, dtype=float)
         bad = ~np.isfinite(l_um) | (l_um < self.lengths[0] * (1 - 1e-9)) | (l_um > self.lengths[-1] * (1 + 1e-9))
@@ -616,54 +794,85 @@ class Device:
             raise TableError(f"L = {l_um[bad].flat[0]:g} um lies outside the table's range {self.lengths[0]:g} to {self.lengths[-1]:g} um")
         return np.clip(np.log(l_um), self.log_lengths[0], self.log_lengths[-1])
 
-    def columns(self, l_um, vds, vsb, quantities):
-        """Each quantity over the VGS axis for arrays of L, VDS and VSB, shape (points, VGS)."""
-        l_um, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb)))
-        along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
+    def along_l(self, l_um):
+        return stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
+
+    def plane(self, lengths, vds, vsb):
+        """Stencil over L (along_l() of the lengths), VSB and VDS of the main table, for flat arrays."""
+        along_l, l_weights = lengths
         along_b, b_weights = stencils(self.vsb, vsb, "VSB")
         along_d, d_weights = stencils(self.vds, vds, "VDS")
-        li = (along_l[..., None] + np.arange(l_weights.shape[-1]))[..., :, None, None]
-        bi = (along_b[..., None] + np.arange(b_weights.shape[-1]))[..., None, :, None]
-        di = (along_d[..., None] + np.arange(d_weights.shape[-1]))[..., None, None, :]
-        weights = l_weights[..., :, None, None] * b_weights[..., None, :, None] * d_weights[..., None, None, :]
-        return {q: np.einsum("...ijk,...ijkv->...v", weights, self.data[q][li, bi, di]) for q in quantities}
+        return plan(self.shape, (along_l, along_b, along_d), (l_weights, b_weights, d_weights))
+
+    def finger_plane(self, lengths, vds, vsb, finger_um):
+        """Stencil over finger width, L (along_l() of the lengths), VSB and VDS of the width
+        correction, for flat arrays."""
+        # The correction changes slowly, so it is taken linearly in VSB, VDS and 1/(finger width)
+        all_weights = self.finger_weights(finger_um)
+        first = np.clip(np.argmax(all_weights > 0, axis=-1), 0, all_weights.shape[-1] - 2)
+        f_weights = np.take_along_axis(all_weights, first[..., None] + np.arange(2), axis=-1)
+        along_l, l_weights = lengths
+        along_b, b_weights = stencils(self.finger_vsb, np.clip(vsb, self.finger_vsb[0], self.finger_vsb[-1]), "VSB", points=2)
+        along_d, d_weights = stencils(self.vds, vds, "VDS", points=2)
+        return plan(self.correction.shape[1:], (first, along_l, along_b, along_d), (f_weights, l_weights, b_weights, d_weights))
+
+    def vgs_stencil(self, vgs):
+        along, weights = stencils(self.vgs, vgs, "VGS")
+        return along[:, None] + np.arange(weights.shape[-1]), weights
+
+    def corrections(self, l_um, vds, vsb, finger_um, vgs=None, only=None):
+        """Log corrections of id, gm and gds for a finger width, at one VGS or over the VGS axis.
+
+        only, where given, names the one quantity to correct, and the result then has no last axis.
+        """
+        arrays = (l_um, vds, vsb, finger_um) if vgs is None else (l_um, vds, vsb, finger_um, vgs)
+        arrays = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in arrays))
+        shape = arrays[0].shape
+        l_um, vds, vsb, finger_um, *vgs = (x.reshape(-1) for x in arrays)
+        quantities = FINGER_QUANTITIES if only is None else (only,)
+        stencil = self.finger_plane(self.along_l(l_um), vds, vsb, finger_um)
+        if vgs:
+            nodes, g_weights = self.vgs_stencil(vgs[0])
+            shift = self.shifts(quantities, stencil, nodes, g_weights)
+        else:
+            shift = self.shifts(quantities, stencil, np.broadcast_to(np.arange(len(self.vgs)), (len(l_um), len(self.vgs))))
+            shape = shape + (len(self.vgs),)
+        shift = np.moveaxis(shift, 0, -1).reshape(shape + (len(quantities),))
+        return shift[..., 0] if only is not None else shift
+
+    def columns(self, l_um, vds, vsb, quantities):
+        """Each quantity over the VGS axis for arrays of L, VDS and VSB, shape (points, VGS): the
+        log per width for LOG_QUANTITIES, as they are for BIAS_QUANTITIES, per width for the rest."""
+        l_um, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb)))
+        shape = l_um.shape
+        nodes = np.broadcast_to(np.arange(len(self.vgs)), (l_um.size, len(self.vgs)))
+        ordered, values = self.take(quantities, self.plane(self.along_l(l_um.reshape(-1)), vds.reshape(-1), vsb.reshape(-1)), nodes)
+        return {q: values[row].reshape(shape + (len(self.vgs),)) for row, q in enumerate(ordered)}
 
     def at(self, l_um, vgs, vds, vsb, quantities=QUANTITIES, finger_um=None):
         """Quantities at arrays of L, VGS, VDS and VSB, per um of width (log quantities as values).
 
         finger_um, where given, corrects id, gm and gds for fingers of that width.
         """
-        if finger_um is not None:
-            result = self.at(l_um, vgs, vds, vsb, quantities)
-            corrected = [q for q in FINGER_QUANTITIES if q in result]
-            if len(corrected) == 1:
-                result[corrected[0]] = result[corrected[0]] * np.exp(self.corrections(l_um, vds, vsb, finger_um, vgs, only=corrected[0]))
-            elif corrected:
-                shift = self.corrections(l_um, vds, vsb, finger_um, vgs=vgs)
-                for index, quantity in enumerate(FINGER_QUANTITIES):
-                    if quantity in result:
-                        result[quantity] = result[quantity] * np.exp(shift[..., index])
-            return result
-        l_um, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vgs, vds, vsb)))
-        along_l, l_weights = stencils(self.log_lengths, self.log_lengths_of(l_um), "L")
-        along_b, b_weights = stencils(self.vsb, vsb, "VSB")
-        along_d, d_weights = stencils(self.vds, vds, "VDS")
-        along_g, g_weights = stencils(self.vgs, vgs, "VGS")
-        li = (along_l[..., None] + np.arange(l_weights.shape[-1]))[..., :, None, None, None]
-        bi = (along_b[..., None] + np.arange(b_weights.shape[-1]))[..., None, :, None, None]
-        di = (along_d[..., None] + np.arange(d_weights.shape[-1]))[..., None, None, :, None]
-        gi = (along_g[..., None] + np.arange(g_weights.shape[-1]))[..., None, None, None, :]
-        weights = (l_weights[..., :, None, None, None] * b_weights[..., None, :, None, None]
-                   * d_weights[..., None, None, :, None] * g_weights[..., None, None, None, :])
-        weights = weights.reshape(weights.shape[:-4] + (-1,))
-        if len(quantities) == 1:
-            # One quantity: gather from its own array, which is far less to move
-            values = {quantities[0]: np.sum(weights * self.data[quantities[0]][li, bi, di, gi].reshape(weights.shape), axis=-1)}
-        else:
-            gathered = self.stack[li, bi, di, gi].reshape(weights.shape + (len(QUANTITIES),))
-            stacked = np.einsum("...s,...sq->...q", weights, gathered)
-            values = {quantity: stacked[..., self.position[quantity]] for quantity in quantities}
-        return {q: np.exp(v) if q in LOG_QUANTITIES else v for q, v in values.items()}
+        arrays = (l_um, vgs, vds, vsb) if finger_um is None else (l_um, vgs, vds, vsb, finger_um)
+        arrays = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in arrays))
+        shape = arrays[0].shape
+        l_um, vgs, vds, vsb, *finger_um = (x.reshape(-1) for x in arrays)
+        lengths = self.along_l(l_um)
+        stencil = self.plane(lengths, vds, vsb)
+        nodes, g_weights = self.vgs_stencil(vgs)
+        ordered, values = self.take(quantities, stencil, nodes, g_weights)
+
+        # Add the width correction to the logs of id, gm and gds
+        corrected = [q for q in FINGER_QUANTITIES if q in quantities]
+        if finger_um and corrected:
+            shift = self.shifts(corrected, self.finger_plane(lengths, vds, vsb, finger_um[0]), nodes, g_weights)
+            for row, quantity in enumerate(corrected):
+                values[ordered.index(quantity)] += shift[row]
+        logs = sum(q in LOG_QUANTITIES for q in ordered)
+        values[:logs] = np.exp(values[:logs])
+        found = {q: values[row].reshape(shape)[()] for row, q in enumerate(ordered)}
+        return {q: found[q] for q in quantities}
 
     def vgs_for_current(self, l_um, id_per_um, vds, vsb, held=False, finger_um=None):
         """VGS at which the drain current per um of width is id_per_um, for arrays of biases.
@@ -673,32 +882,71 @@ class Device:
         """
         with np.errstate(divide="ignore", invalid="ignore"):
             target = np.log(np.asarray(id_per_um, dtype=float))
-        l_um, vds, vsb, target = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (l_um, vds, vsb)), target)
-        column = self.columns(l_um, vds, vsb, ("id",))["id"]
-        if finger_um is not None:
-            column = column + self.corrections(l_um, vds, vsb, finger_um, only="id")
-        low, high = column[..., 0], column[..., -1]
+        arrays = (l_um, vds, vsb, target) if finger_um is None else (l_um, vds, vsb, target, finger_um)
+        arrays = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in arrays))
+        shape = arrays[0].shape
+        l_um, vds, vsb, target, *finger_um = (x.reshape(-1) for x in arrays)
+        lengths = self.along_l(l_um)
+        stencil = self.plane(lengths, vds, vsb)
+        if finger_um:
+            finger_stencil = self.finger_plane(lengths, vds, vsb, finger_um[0])
+
+        def column(nodes, which):
+            """Log of ID per width, width correction included, at VGS nodes (points, count) of some points."""
+            found = self.take(("id",), subset(stencil, which), nodes)[1][0]
+            return found + self.shifts(("id",), subset(finger_stencil, which), nodes)[0] if finger_um else found
+
+        # Read both ends, which give the range
+        count, points = len(self.vgs), len(target)
+        everyone = np.arange(points)
+        ends = column(np.broadcast_to(np.array([0, count - 1]), (points, 2)), everyone)
+        low, high = ends[:, 0], ends[:, 1]
         bad = ~np.isfinite(target) | (target < low) | (target > high)
         if held:
             target = np.clip(np.nan_to_num(target, nan=-np.inf), low + 1e-9, high - 1e-9)
         elif bad.any():
-            index = np.argwhere(bad)[0] if target.ndim else ()
-            raise TableError(f"ID = {np.exp(target[tuple(index)]):.3g} A/um lies outside the table's range "
-                             f"{np.exp(low[tuple(index)]):.3g} to {np.exp(high[tuple(index)]):.3g} A/um at this length and bias")
+            index = np.argmax(bad)
+            raise TableError(f"ID = {np.exp(target[index]):.3g} A/um lies outside the table's range "
+                             f"{np.exp(low[index]):.3g} to {np.exp(high[index]):.3g} A/um at this length and bias")
 
-        # The current rises with VGS; bracket the target between two nodes, then solve the cubic
-        # through the four nearest nodes by Newton steps from the straight-line guess
-        node = np.clip(np.sum(column < target[..., None], axis=-1) - 1, 0, len(self.vgs) - 2)
-        size = min(4, len(self.vgs))
-        start = np.clip(node - (size // 2 - 1), 0, len(self.vgs) - size)
-        nodes = self.vgs[start[..., None] + np.arange(size)]
-        values = np.take_along_axis(column, start[..., None] + np.arange(size), axis=-1)
+        # Guess the crossing from the stored current of the nearest table row, which needs no log
+        corner_node, offsets, weights = stencil
+        row = corner_node + offsets[np.argmax(weights, axis=-1)]
+        stored = self.items["id"].take(row[:, None] + np.arange(count), mode="clip").view(np.float32)
+        guess = np.sum(stored < (np.exp(target) * self.width)[:, None], axis=-1)
+
+        # The current rises with VGS. Read a window of nodes around the guess, and count the nodes
+        # below the target there, as over the whole column, for the last node below it
+        width, size = self.window, min(4, count)
+        start = np.clip(guess - width // 2, 0, count - width)
+        window = column(start[:, None] + np.arange(width), everyone)
+        node = np.clip(start + np.sum(window < target[:, None], axis=-1) - 1, 0, count - 2)
+        first = np.clip(node - (size // 2 - 1), 0, count - size)
+
+        # Keep the cubic inside the window where a column that is not monotonic misleads the count
+        first = np.clip(first, start, start + width - size)
+        values = np.take_along_axis(window, (first - start)[:, None] + np.arange(size), axis=-1)
+
+        # Read the whole column where the crossing lies outside the window or too near its edge
+        # for the cubic, which happens high in strong inversion, where the current barely moves
+        missed = ((start > 0) & (window[:, 1] >= target)) | ((start < count - width) & (window[:, -2] < target))
+        if missed.any():
+            which = np.nonzero(missed)[0]
+            whole = column(np.broadcast_to(np.arange(count), (which.size, count)), which)
+            node[which] = np.clip(np.sum(whole < target[which, None], axis=-1) - 1, 0, count - 2)
+            first[which] = np.clip(node[which] - (size // 2 - 1), 0, count - size)
+            values[which] = np.take_along_axis(whole, first[which, None] + np.arange(size), axis=-1)
+        node = np.clip(node, first, first + size - 2)
+
+        # Then solve the cubic through the four nearest nodes by Newton steps from the straight-line guess
+        nodes = self.vgs[first[:, None] + np.arange(size)]
         lower, upper = self.vgs[node], self.vgs[node + 1]
-        low_value = np.take_along_axis(column, node[..., None], axis=-1)[..., 0]
-        high_value = np.take_along_axis(column, node[..., None] + 1, axis=-1)[..., 0]
+        low_value, high_value = values[np.arange(points), node - first], values[np.arange(points), node - first + 1]
         vgs = lower + (target - low_value) / np.where(high_value > low_value, high_value - low_value, 1.0) * (upper - lower)
+        coefficients = divided_differences(nodes, values)
         for _ in range(6):
-            value, slope = lagrange(nodes, values, vgs)
+            value, slope = newton_form(nodes, coefficients, vgs)
             step = (value - target) / np.where(slope > 0, slope, np.inf)
             vgs = np.clip(vgs - step, lower, upper)
-        return (vgs, bad) if held else vgs
+        vgs = vgs.reshape(shape)
+        return (vgs, bad.reshape(shape)) if held else vgs

@@ -15,7 +15,8 @@ row in the pending list that CI prints until the part passes.
 Row 14 was found by a random draw of small-signal sets after the population
 form of the loop figures had landed, and its figures come from that draw.
 Row 15 is finding 21 of the fourth review in *Design review of the
-architecture*.
+architecture*, and rows 16 and 17 are finding 14 of its third review and
+finding 20 of its fourth.
 Figures in the failing cases of rows 1 to 13 are quoted from those two
 sources and were not rerun for this table. Equation and table numbers refer to *High gain two-stage
 amplifier with positive capacitive feedback compensation*.
@@ -295,7 +296,43 @@ amplifier with positive capacitive feedback compensation*.
        with a reason), whose item may then stand in signoff/pending.
      - The record in *pcf_ota at the crossings of the specification*:
        ``signoff sim signoff/pcf_ota.toml mc``
-       at each of the six crossings with 30 samples. No sample latched or
-       had a right-half-plane pole, the least gain was 72.42 dB
-       (ff_cold_wcs) and the largest offset sigma 1.57 mV, so no row of the
-       project's own was needed.
+       at each of the six crossings with 30 samples, for the committed
+       sizing and for the one before it. No sample latched or had a
+       right-half-plane pole, the least gain was 72.59 dB (ff_cold_wcs) and
+       the largest offset sigma 1.92 mV, so no row of the project's own was
+       needed.
+   * - 16
+     - Loading the tables per corner cannot meet the sizing budget.
+     - high
+     - Nine table sets took 7.4 GB in double precision, and a search that
+       evaluates one candidate at every corner in turn reloads a set on
+       every call, so one generation takes minutes.
+     - The search takes a block module that evaluates a whole population at
+       one corner, corner by corner. The nine sets are read once per run,
+       memory-mapped and looked up in single precision, with only the
+       gathered nodes widened to double precision.
+     - The sizing benchmark (``scripts/sizing_benchmark.py``, recorded in
+       *Sizing benchmark*): 1496 MB peak for pcf_ota on one core against
+       7273 MB for the base, within the 2 GB budget. The time, 193 s, is
+       outside the 60 s budget and stands in signoff/pending as
+       boxsizer:sizing_budget. ``tests/test_blocks.py`` holds the
+       evaluation of a population at one corner equal to that of each
+       member alone, and ``tests/test_tables_precision.py`` holds the
+       single-precision lookups to double precision.
+   * - 17
+     - The diagnosis of the sizing budget was wrong, and its fix would
+       have slowed the run.
+     - medium
+     - The tables were already single precision on disk and the evaluation
+       already went corner by corner. The 7.4 GB were the double-precision
+       copies made on loading, and the 204 s were evaluation. Holding one
+       corner's tables at a time would have read a set thousands of times a
+       run.
+     - The sets are read once and used without copies, and the run was
+       profiled before its time was worked on.
+     - The profiles before and after the change in *Sizing benchmark*. The
+       one before put 367 of 452 s in the operating point and most of that
+       in the many small numpy calls of each lookup, so the groups of one
+       kind are now looked up together and each lookup makes fewer calls.
+       The one after puts the largest share in the logarithm of the
+       gathered nodes.

@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from boxsizer import area, cli, sizing, topology
+from boxsizer import area, cli, sizing
+from boxsizer.blocks.pcf_ota import topology
 
 REPO = Path(__file__).resolve().parents[1]
 SIZING = REPO / "designs" / "pcf_ota" / "sizing.toml"

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from boxsizer import bias, ngspice, sizing, tables, topology
+from boxsizer import ngspice, sizing, tables
+from boxsizer.blocks.pcf_ota import bias, topology
 from tests.test_tables_agree import FOLDER
 
 SIZING = "designs/pcf_ota/sizing.toml"

@@ -25,7 +25,7 @@ SMALL_CONFIG = ROOT / "tests" / "cases" / "datasheet" / "pcf_ota.toml"
 
 
 def spec():
-    rows, corners, _ = datasheet.load_spec(CONFIG)
+    rows, corners, _, _ = datasheet.load_spec(CONFIG)
     return {row.name: row for row in rows}, corners
 
 

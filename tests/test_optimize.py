@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boxsizer import bias, optimize, tables
+from boxsizer import optimize, tables
+from boxsizer.blocks import pcf_ota
+from boxsizer.blocks.pcf_ota import bias
 from tests.test_tables_agree import FOLDER
 
 ROOT = Path(__file__).parent.parent
@@ -36,7 +38,7 @@ def column(evaluation, name, corner=None, load=None):
 def with_value(spec, **values):
     x = spec.start.copy()
     for name, value in values.items():
-        x[optimize.NAMES.index(name)] = value
+        x[pcf_ota.NAMES.index(name)] = value
     return x
 
 
@@ -77,7 +79,7 @@ def test_garbled_spec(tmp_path):
 def test_load_halves_share_one_finger_count(spec):
     # 10.6 um alone would take one finger a unit of 5.3 um, 9.4 um two of 2.35 um
     x = with_value(spec, load1a_w=10.6, load1_ratio=9.4 / 10.6 * 0.999)
-    design = optimize.decode(x, spec)
+    design = pcf_ota.decode(x, spec)
     assert design.fingers["load1a"][0] == design.fingers["load1b"][0]
     for group in ("load1a", "load1b", "load2a", "load2b", "pair", "tail1"):
         steps = design.finger[group][0] / optimize.GRID_UM
@@ -85,15 +87,15 @@ def test_load_halves_share_one_finger_count(spec):
 
 
 def test_pair_is_never_one_wide_finger(spec):
-    design = optimize.decode(with_value(spec, pair_w=40.0), spec)
+    design = pcf_ota.decode(with_value(spec, pair_w=40.0), spec)
     assert design.fingers["pair"][0] >= spec.min_pair_fingers
     assert design.finger["pair"][0] <= spec.max_finger_um
 
 
 def test_mirror_finger_below_the_bus_room_is_refused(spec):
-    need = optimize.bus_needs(spec)["tail1"]
-    inside = optimize.decode(with_value(spec, mirror_finger=need), spec)
-    past = optimize.decode(with_value(spec, mirror_finger=need - optimize.GRID_UM), spec)
+    need = pcf_ota.bus_needs(spec)["tail1"]
+    inside = pcf_ota.decode(with_value(spec, mirror_finger=need), spec)
+    past = pcf_ota.decode(with_value(spec, mirror_finger=need - optimize.GRID_UM), spec)
     print(f"bus room of the mirror row {need:.2f} um: slack {inside.layout_slack[0]:+.3f}, {past.layout_slack[0]:+.3f}")
     assert inside.layout_slack[0] >= 0 > past.layout_slack[0]
 
@@ -112,7 +114,7 @@ def test_binding_lists_the_least_slack_first(order):
 
 def crossing(spec, table_set, variable, low, high, name, corner=None, load=None, base=None):
     """Two values of one variable a hair apart on either side of the point where a constraint's slack is zero."""
-    index = optimize.NAMES.index(variable)
+    index = pcf_ota.NAMES.index(variable)
     start = with_value(spec, **(base or {}))
     for _ in range(3):
         values = np.linspace(low, high, 33)
@@ -258,18 +260,18 @@ def test_mismatch_limit_matches_the_hand_spread(spec, table_set, stage, first, s
     corner = tt.corners[0]
 
     # Step the finger of the b half over the grid, the a half held
-    start = optimize.decode(spec.start[None, :], spec)
-    own = spec.start[optimize.NAMES.index(width)] / start.fingers[first][0]
+    start = pcf_ota.decode(spec.start[None, :], spec)
+    own = spec.start[pcf_ota.NAMES.index(width)] / start.fingers[first][0]
     fingers = np.arange(round(low / optimize.GRID_UM), round(high / optimize.GRID_UM) + 1) * optimize.GRID_UM
     trials = np.repeat(spec.start[None, :], len(fingers), axis=0)
-    trials[:, optimize.NAMES.index(ratio)] = fingers / own
-    design = optimize.decode(trials, spec)
+    trials[:, pcf_ota.NAMES.index(ratio)] = fingers / own
+    design = pcf_ota.decode(trials, spec)
     assert np.allclose(design.finger[second], fingers, atol=1e-9)
     assert np.all(design.finger[first] == start.finger[first][0])
     assert np.all(design.fingers[second] == design.fingers[first])
 
     # Shift the conductance by hand at every step
-    point = bias.operating_point(table_set, corner.name, design.sizes(), spec.ibias_ua * 1e-6, corner.vdd, corner.vicm)
+    point = bias.operating_point(table_set, corner.name, design.sizes(), spec.ibias_ua * 1e-6, corner.vdd, corner.params["vicm"])
     conductance = hand_conductance(stage, point)
     spread = np.hypot(*(hand_gm_sigma(table_set, group, design, point, coefficients) for group in (first, second)))
     shifted = conductance - SIGMAS * spread
@@ -308,7 +310,7 @@ def test_small_optimisation_meets_its_own_constraints(tmp_path, monkeypatch):
     assert again.area_um2[0] <= start.area_um2[0]
 
     # The file it writes is a sizing that the loader takes, and says how it was made
-    text = optimize.sizing_text(spec, evaluation, "boxsizer size tests/cases/optimize/spec_slice.toml")
+    text = pcf_ota.sizing_text(spec, evaluation, "boxsizer size tests/cases/optimize/spec_slice.toml")
     path = tmp_path / "sizing.toml"
     path.write_text(text)
     from boxsizer import sizing

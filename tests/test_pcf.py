@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 import sympy
 
-from boxsizer import pcf, topology
+from boxsizer import pcf
+from boxsizer.blocks.pcf_ota import topology
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = tomllib.loads((ROOT / "tests" / "cases" / "pcf_values.toml").read_text())

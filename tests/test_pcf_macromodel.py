@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boxsizer import ngspice, pcf, topology
+from boxsizer import ngspice, pcf
+from boxsizer.blocks.pcf_ota import topology
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "pcf_macromodel.sp"

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from boxsizer import sizing, topology
+from boxsizer import sizing
+from boxsizer.blocks.pcf_ota import topology
 
 REPO = Path(__file__).resolve().parents[1]
 DESIGN = REPO / "designs" / "pcf_ota"

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from boxsizer import layout, sizing
+from boxsizer.blocks.pcf_ota import topology
 
 REPO = Path(__file__).resolve().parents[1]
 SIZING = REPO / "tests" / "cases" / "sizing" / "hand.toml"
@@ -37,7 +38,7 @@ def accepted(data):
 def test_committed_sizing_loads():
     loaded = sizing.load(SIZING)
     print(f"{len(loaded.instances)} devices in {len(loaded.groups)} groups")
-    assert sorted(loaded.instances) == sorted(name for _, devices in sizing.PCF_OTA_GROUPS.values() for name in devices)
+    assert sorted(loaded.instances) == sorted(name for _, devices in topology.GROUPS.values() for name in devices)
 
 
 def test_units_must_split_the_fingers(data):

@@ -169,6 +169,68 @@ def test_table_file_of_the_wrong_shape(copied):
         tables.Tables(copied).lookup(NMOS, "tt", 1.0, vds=1.3, vgs=1.0)
 
 
+def test_garbled_quantity_fails_its_crc(copied):
+    # Same length, one byte flipped in the middle of a quantity, where no header would notice
+    path = copied / "tt_27.npz"
+    with np.load(path) as data:
+        names = data.files
+    data = bytearray(path.read_bytes())
+    start = data.find(f"{NMOS}/gm.npy".encode())
+    data[start + 2000] ^= 0xFF
+    path.write_bytes(bytes(data))
+    print(f"flipped byte {start + 2000} of {len(data)} in {len(names)} members")
+    with pytest.raises(tables.TableError, match=rf"tt_27\.npz: not a table file \(CRC of {NMOS}/gm\.npy"):
+        tables.Tables(copied).lookup(NMOS, "tt", 1.0, vds=1.3, vgs=1.0)
+
+
+def test_cut_table_file(copied):
+    path = copied / "tt_27.npz"
+    path.write_bytes(path.read_bytes()[:-5000])
+    with pytest.raises(tables.TableError, match=r"tt_27\.npz: not a table file"):
+        tables.Tables(copied).lookup(NMOS, "tt", 1.0, vds=1.3, vgs=1.0)
+
+
+def test_compressed_table_file(copied):
+    with np.load(copied / "tt_27.npz") as data:
+        arrays = {key: data[key] for key in data.files}
+    np.savez_compressed(copied / "tt_27.npz", **arrays)
+    with pytest.raises(tables.TableError, match=r"tt_27\.npz: about\.npy is compressed, and only a stored member can be mapped"):
+        tables.Tables(copied).lookup(NMOS, "tt", 1.0, vds=1.3, vgs=1.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda a: a.astype(np.float64), r"holds float64, not float32"),
+    (lambda a: np.asfortranarray(a), r"stored in Fortran order"),
+])
+def test_quantity_that_cannot_be_used_in_place(copied, change, message):
+    with np.load(copied / "tt_27.npz") as data:
+        arrays = {key: data[key] for key in data.files}
+    arrays[f"{PMOS}/gds"] = change(arrays[f"{PMOS}/gds"])
+    np.savez(copied / "tt_27.npz", **arrays)
+    with pytest.raises(tables.TableError, match=message):
+        tables.Tables(copied).lookup(NMOS, "tt", 1.0, vds=1.3, vgs=1.0)
+
+
+def test_quantities_stay_on_the_map(slice_tables):
+    table = slice_tables.table("tt")
+    assert slice_tables.table("tt") is table
+    for key in (f"{NMOS}/id", f"{PMOS}/cgg", f"{NMOS}/fingers/gm"):
+        print(f"{key}: owns its data {table[key].flags.owndata}, writable {table[key].flags.writeable}")
+        assert not table[key].flags.owndata and not table[key].flags.writeable
+    assert table["vgs"].flags.owndata
+
+
+def test_corners_of_one_file_share_it(copied):
+    index = (copied / "index.toml").read_text()
+    (copied / "index.toml").write_text(index + '\n[corner.tt_again]\nfile = "tt_27.npz"\nprocess = "tt"\ntemp = 27\n')
+    table_set = tables.Tables(copied)
+    assert table_set.table("tt_again") is table_set.table("tt")
+    first, second = tables.Device(table_set, PMOS, "tt"), tables.Device(table_set, PMOS, "tt_again")
+    assert first is not second and second.correction is first.correction
+    print(f"width correction of {PMOS}: {first.correction.nbytes} bytes, {first.correction.dtype}")
+    assert second.at(1.0, 1.2, 1.3, 0.3)["gm"] == first.at(1.0, 1.2, 1.3, 0.3)["gm"]
+
+
 def test_garbled_index(copied):
     (copied / "index.toml").write_text("[corner.tt\nfile = ")
     with pytest.raises(tables.TableError, match=r"index\.toml: "):
@@ -225,6 +287,36 @@ def test_many_points_agree_with_one(slice_tables):
         one = slice_tables.lookup(PMOS, "tt", lengths[index], vds=1.5, vsb=0.2, vgs=vgs[index])
         for quantity in ("id", "gm", "gds", "cgg", "vth"):
             assert many[quantity][index] == pytest.approx(one[quantity], rel=1e-9)
+
+
+LOG_CASES = [
+    ("zero", 0.0), ("subnormal", 1e-45), ("just below the smallest normal", 1.1754942e-38),
+    ("smallest normal", 1.1754944e-38), ("TINY", 1e-38), ("one", 1.0), ("largest", 3.4028235e38),
+    ("negative", -1.0), ("infinite", np.inf),
+]
+
+
+@pytest.mark.parametrize("name, value", LOG_CASES)
+def test_logarithm_of_one_value(name, value):
+    single = np.array([value], dtype=np.float32)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        expected = np.log(np.maximum(single.astype(float), tables.TINY))
+    found = tables.logarithm(single)
+    print(f"{name}: {found[0]!r} against {expected[0]!r}")
+    assert found[0] == pytest.approx(expected[0], rel=0, abs=1e-7)
+
+
+def test_logarithm_over_every_mantissa():
+    mantissas = (np.arange(1 << 23, dtype=np.int32) | 0x3F800000).view(np.float32)
+    for exponent in (-126, -40, 0, 40, 127):
+        values = mantissas * np.float32(2.0 ** exponent)
+        error = np.max(np.abs(tables.logarithm(values) - np.log(values.astype(float))))
+        print(f"2^{exponent}: largest error {error:.2e}")
+        assert error < 1e-7
+
+
+def test_logarithm_of_nan_is_nan():
+    assert np.isnan(tables.logarithm(np.array([np.nan, 1.0], dtype=np.float32))[0])
 
 
 def test_current_solves_back_to_vgs(slice_tables):

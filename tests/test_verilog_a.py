@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from boxsizer import cli, ngspice, optimize, pcf, sizing, tables, verilog_a
+from boxsizer import cli, ngspice, openvaf, optimize, pcf, sizing, tables
+from boxsizer.blocks.pcf_ota import verilog_a
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs" / "pcf_ota" / "sizing.toml"
@@ -156,7 +157,7 @@ def test_rebuilt_entry_compares_a_built_copy():
 
 def test_model_compiles(tmp_path):
     library = tmp_path / "pcf_ota.osdi"
-    message = verilog_a.compile_model(COMMITTED, library)
+    message = openvaf.compile_model(COMMITTED, library)
     print(f"openvaf: {message}")
     assert library.stat().st_size > 0
 
@@ -166,7 +167,7 @@ def test_garbled_model_fails_with_openvaf_message(tmp_path, capsys):
     source.write_text(GARBLED)
     library = tmp_path / "garbled.osdi"
     with pytest.raises(verilog_a.VerilogAError, match=r"openvaf exited with \d+:\n(.|\n)*unexpected token") as error:
-        verilog_a.compile_model(source, library)
+        openvaf.compile_model(source, library)
     print(f"refused as expected: {error.value}")
     assert "\x1b[" not in str(error.value)
     assert not library.exists() and not list(tmp_path.glob(".garbled.osdi.*"))
@@ -179,13 +180,13 @@ def test_garbled_model_fails_with_openvaf_message(tmp_path, capsys):
 def test_missing_openvaf_fails_clearly(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(verilog_a.VerilogAError, match="openvaf is not on PATH"):
-        verilog_a.compile_model(COMMITTED, tmp_path / "pcf_ota.osdi")
+        openvaf.compile_model(COMMITTED, tmp_path / "pcf_ota.osdi")
     print("a missing openvaf is refused with a clear message")
 
 
 def test_missing_source_fails(tmp_path):
     with pytest.raises(verilog_a.VerilogAError, match="no such Verilog-A file"):
-        verilog_a.compile_model(tmp_path / "absent.va", tmp_path / "absent.osdi")
+        openvaf.compile_model(tmp_path / "absent.va", tmp_path / "absent.osdi")
 
 
 # Benches on the model

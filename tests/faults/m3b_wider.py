@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from boxsizer import bias, optimize, sizing, tables
+from boxsizer import optimize, sizing, tables
+from boxsizer.blocks.pcf_ota import bias
 
 SIZING = Path("designs/pcf_ota/sizing.toml")
 SPEC = Path("designs/pcf_ota/spec.toml")
@@ -31,7 +32,7 @@ def conductances(loaded, spec, table_set, finger_b):
     sizes["load1b"] = (finger_b * group["load1b"].fingers, group["load1b"].l_um, finger_b)
     found = {}
     for corner in spec.corners:
-        point = bias.operating_point(table_set, corner.name, sizes, loaded.ibias_ua * 1e-6, corner.vdd, corner.vicm)
+        point = bias.operating_point(table_set, corner.name, sizes, loaded.ibias_ua * 1e-6, corner.vdd, corner.params["vicm"])
         values = bias.small_signal(point)
         found[corner.name] = values["gds1"] + values["gds3a"] + values["gds3b"] + values["gm3a"] - values["gm3b"]
     return found

@@ -1,6 +1,9 @@
 # Small specification of pcf_ota for the committed datasheet run, written by hand
 # from the rows of signoff/pcf_ota.limits.toml with two corners
 
+[[cell]]
+name = "pcf_ota"
+
 [[corner]]
 name = "tt"
 process = "tt"

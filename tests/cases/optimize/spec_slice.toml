@@ -4,7 +4,7 @@
 # nothing of the specification is typed twice. The start differs from the hand
 # sizing, so that it meets every constraint on the coarse tables of the slice.
 
-cell = "pcf_ota"
+block = "pcf_ota"
 kit = "ihp-sg13g2"
 limits = "tests/cases/optimize/limits_tt.toml"
 config = "tests/cases/optimize/limits_tt.toml"

@@ -5,10 +5,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import pcf, tables
-from .sizing import KIT, PCF_OTA_GROUPS, kit_root
+from ... import pcf, tables
+from ...sizing import KIT, kit_root
+from .topology import GROUPS
 
 ITERATIONS = 6
+
+# Quantities of each group that small_signal and the saturation margins read
+SMALL_SIGNAL = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdg", "cdd", "csb", "cjd", "cjs", "cgsol", "cgdol", "vdsat")
 
 
 @dataclass
@@ -24,6 +28,11 @@ class OperatingPoint:
         """VDS less VDSAT of one device of the group, in V."""
         device = self.devices[group]
         return device["vds"] - device["vdsat"]
+
+
+def stacked(*arrays, shape):
+    """Arrays of one shape stacked on a new first axis, each broadcast to shape first."""
+    return np.stack([np.broadcast_to(np.asarray(array, dtype=float), shape) for array in arrays])
 
 
 def clip(device, vds, vsb):
@@ -49,26 +58,27 @@ def diode(device, l_um, id_per_um, start, finger_um):
     return voltage, moved
 
 
-def operating_point(table_set, corner, sizes, ibias, vdd, vicm):
+def operating_point(table_set, corner, sizes, ibias, vdd, vicm, quantities=tables.QUANTITIES):
     """Solve the balanced operating point of pcf_ota at one corner.
 
     sizes maps each group to (w_um, l_um) or (w_um, l_um, finger_um) of one device, as numbers or
     arrays of candidates, the finger width being the tables' own where it is left out; ibias is
     the reference current in A. Voltages are in V, currents in A, small-signal values in S and F.
-    The halves of each load pair must have the same length.
+    The halves of each load pair must have the same length. quantities names what is looked up
+    for each group at the end (SMALL_SIGNAL is what small_signal and the margins need).
     """
     nmos = tables.Device(table_set, "sg13_hv_nmos", corner)
     pmos = tables.Device(table_set, "sg13_hv_pmos", corner)
-    kind = {group: nmos if model == "sg13_hv_nmos" else pmos for group, (model, _) in PCF_OTA_GROUPS.items()}
-    w = {group: np.asarray(sizes[group][0], dtype=float) for group in PCF_OTA_GROUPS}
-    l = {group: np.asarray(sizes[group][1], dtype=float) for group in PCF_OTA_GROUPS}
+    kind = {group: nmos if model == "sg13_hv_nmos" else pmos for group, (model, _) in GROUPS.items()}
+    w = {group: np.asarray(sizes[group][0], dtype=float) for group in GROUPS}
+    l = {group: np.asarray(sizes[group][1], dtype=float) for group in GROUPS}
     finger = {group: np.asarray(sizes[group][2] if len(sizes[group]) > 2 else tables.FINGER_WIDTH_UM, dtype=float)
-              for group in PCF_OTA_GROUPS}
+              for group in GROUPS}
     shape = np.broadcast_shapes(*(w[g].shape for g in w), *(l[g].shape for g in l), np.shape(ibias))
     off_grid = np.zeros(shape, dtype=bool)
 
     # Hold every length and finger width on the tables, and mark the candidates that needed it
-    for group in PCF_OTA_GROUPS:
+    for group in GROUPS:
         lengths = kind[group].lengths
         held = np.clip(l[group], lengths[0], lengths[-1])
         off_grid |= np.abs(held - l[group]) > 1e-9
@@ -90,30 +100,35 @@ def operating_point(table_set, corner, sizes, ibias, vdd, vicm):
     # Start from the hand sizing's nodes and sweep the branches until they settle
     node = {"tail1": np.full(shape, vicm + 1.1), "tail2": np.full(shape, 2.3), "n1": np.full(shape, 1.0),
             "n3": np.full(shape, 1.9), "out": np.full(shape, 1.2), "vcas": np.full(shape, 0.7), "vref": vref}
+    # Each sweep looks up the groups of one kind together, stacked on a first axis, because a
+    # lookup costs about as much for one candidate as for a population
+    mirrors, diodes, stack = ("tail1", "tail2", "casbias"), ("casdiode", "load1", "load2"), ("pair", "driver", "cascode")
+    mirror_l, mirror_finger = stacked(*(l[g] for g in mirrors), shape=shape), stacked(*(finger[g] for g in mirrors), shape=shape)
+    diode_l = stacked(l["casdiode"], l["load1a"], l["load2a"], shape=shape)
+    diode_finger = stacked(*(finger[g] for g in diodes), shape=shape)
+    stack_l, stack_finger = stacked(*(l[g] for g in stack), shape=shape), stacked(*(finger[g] for g in stack), shape=shape)
     for _ in range(ITERATIONS):
-        moved_now = np.zeros(shape, dtype=bool)
-        current = {}
-        for group, drain in (("tail1", node["tail1"]), ("tail2", node["tail2"]), ("casbias", node["vcas"])):
-            vds, vsb, moved = clip(pmos, vdd - drain, 0.0 * drain)
-            current[group] = w[group] * pmos.at(l[group], vref, vds, vsb, ("id",), finger_um=finger[group])["id"]
-            moved_now |= moved
+        vds, vsb, moved = clip(pmos, vdd - stacked(node["tail1"], node["tail2"], node["vcas"], shape=shape), 0.0)
+        drawn = pmos.at(mirror_l, vref, vds, vsb, ("id",), finger_um=mirror_finger)["id"]
+        current = {group: w[group] * drawn[index] for index, group in enumerate(mirrors)}
+        moved_now = np.any(moved, axis=0)
 
         # Both halves of a load pair see the same VGS and VDS while the outputs are balanced
-        for name, group, pair, drawn in (("vcas", "casdiode", "casdiode", current["casbias"] / w["casdiode"]),
-                                         ("n1", "load1a", "load1", current["tail1"] / 2 / (w["load1a"] + w["load1b"])),
-                                         ("out", "load2a", "load2", current["tail2"] / 2 / (w["load2a"] + w["load2b"]))):
-            node[name], moved = solve_current(nmos, l[group], drawn, node[name], 0.0 * vref, finger[pair])
-            moved_now |= moved
+        density = stacked(current["casbias"] / w["casdiode"], current["tail1"] / 2 / (w["load1a"] + w["load1b"]),
+                          current["tail2"] / 2 / (w["load2a"] + w["load2b"]), shape=shape)
+        voltage, moved = solve_current(nmos, diode_l, density, stacked(node["vcas"], node["n1"], node["out"], shape=shape),
+                                       0.0, diode_finger)
+        node["vcas"], node["n1"], node["out"] = voltage
+        moved_now |= np.any(moved, axis=0)
 
-        vsg, moved = solve_current(pmos, l["pair"], current["tail1"] / 2 / w["pair"], node["tail1"] - node["n1"], vdd - node["tail1"], finger["pair"])
-        node["tail1"] = vicm + vsg
-        moved_now |= moved
-        vsg, moved = solve_current(pmos, l["driver"], current["tail2"] / 2 / w["driver"], node["tail2"] - node["n3"], vdd - node["tail2"], finger["driver"])
-        node["tail2"] = node["n1"] + vsg
-        moved_now |= moved
-        vsg, moved = solve_current(pmos, l["cascode"], current["tail2"] / 2 / w["cascode"], node["n3"] - node["out"], vdd - node["n3"], finger["cascode"])
-        node["n3"] = node["vcas"] + vsg
-        moved_now |= moved
+        # Each source follower of the stack takes its gate and drain as the sweep found them
+        density = stacked(current["tail1"] / 2 / w["pair"], current["tail2"] / 2 / w["driver"],
+                          current["tail2"] / 2 / w["cascode"], shape=shape)
+        vds = stacked(node["tail1"] - node["n1"], node["tail2"] - node["n3"], node["n3"] - node["out"], shape=shape)
+        vsb = stacked(vdd - node["tail1"], vdd - node["tail2"], vdd - node["n3"], shape=shape)
+        vsg, moved = solve_current(pmos, stack_l, density, vds, vsb, stack_finger)
+        node["tail1"], node["tail2"], node["n3"] = vicm + vsg[0], node["n1"] + vsg[1], node["vcas"] + vsg[2]
+        moved_now |= np.any(moved, axis=0)
     off_grid |= moved_now
     current["ref"] = np.broadcast_to(ibias, shape)
     current["supply"] = current["ref"] + current["tail1"] + current["tail2"] + current["casbias"]
@@ -133,16 +148,19 @@ def operating_point(table_set, corner, sizes, ibias, vdd, vicm):
         "load2a": (node["out"], node["out"], 0.0),
         "load2b": (node["out"], node["out"], 0.0),
     }
+    # Look up every group of one kind at once
     devices = {}
-    for group, (vgs, vds, vsb) in bias.items():
-        device = kind[group]
-        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (vgs, vds, vsb)))
+    for device in (nmos, pmos):
+        names = [group for group in bias if kind[group] is device]
+        vgs, vds, vsb = (stacked(*(bias[group][index] for group in names), shape=shape) for index in range(3))
         held_vds, held_vsb, moved = clip(device, vds, vsb)
         held_vgs = np.clip(vgs, device.vgs[0], device.vgs[-1])
-        off_grid |= moved | (np.abs(held_vgs - vgs) > 1e-3)
-        values = device.at(l[group], held_vgs, held_vds, held_vsb, finger_um=finger[group])
-        scaled = {q: v if q in tables.BIAS_QUANTITIES else v * w[group] for q, v in values.items()}
-        devices[group] = scaled | {"vgs": vgs, "vds": vds, "vsb": vsb, "finger": finger[group]}
+        off_grid |= np.any(moved | (np.abs(held_vgs - vgs) > 1e-3), axis=0)
+        values = device.at(stacked(*(l[g] for g in names), shape=shape), held_vgs, held_vds, held_vsb, quantities,
+                           finger_um=stacked(*(finger[g] for g in names), shape=shape))
+        for index, group in enumerate(names):
+            scaled = {q: v[index] if q in tables.BIAS_QUANTITIES else v[index] * w[group] for q, v in values.items()}
+            devices[group] = scaled | {"vgs": vgs[index], "vds": vds[index], "vsb": vsb[index], "finger": finger[group]}
     return OperatingPoint(node, current, devices, off_grid)
 
 
@@ -171,7 +189,10 @@ def mismatch_parameters():
 
 
 def gm_sigma(table_set, corner, device, w_um, l_um, vgs, vds, vsb, parameters, finger_um=None):
-    """One sigma of gm of one device at a held VGS, from its threshold and mobility mismatch."""
+    """One sigma of gm of one device at a held VGS, from its threshold and mobility mismatch.
+
+    Every argument may carry leading axes, for several groups of one device at once.
+    """
     delvto, factuo = parameters[device]
     area = np.sqrt(np.asarray(w_um) * np.asarray(l_um))
     looked_up = tables.Device(table_set, device, corner)
@@ -181,9 +202,10 @@ def gm_sigma(table_set, corner, device, w_um, l_um, vgs, vds, vsb, parameters, f
     l_um = np.clip(l_um, looked_up.lengths[0], looked_up.lengths[-1])
     if finger_um is not None:
         finger_um = np.clip(finger_um, 1 / looked_up.inverse_fingers[-1], 1 / looked_up.inverse_fingers[0])
-    upper = looked_up.at(l_um, vgs + step, vds, vsb, ("gm",), finger_um=finger_um)["gm"]
-    lower = looked_up.at(l_um, vgs - step, vds, vsb, ("gm",), finger_um=finger_um)["gm"]
-    gm = looked_up.at(l_um, vgs, vds, vsb, ("gm",), finger_um=finger_um)["gm"]
+
+    # Look up gm a step above, a step below and at VGS together
+    offsets = np.array([step, -step, 0.0]).reshape((3,) + (1,) * np.ndim(vgs))
+    upper, lower, gm = looked_up.at(l_um, vgs + offsets, vds, vsb, ("gm",), finger_um=finger_um)["gm"]
     slope = (upper - lower) / (2 * step) * w_um
     return np.hypot(slope * delvto / area, gm * w_um * factuo / area)
 

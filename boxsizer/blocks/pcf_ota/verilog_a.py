@@ -1,15 +1,13 @@
 # Verilog-A model of pcf_ota
 
 import math
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bias, ngspice, optimize, pcf, sizing, tables
+from ... import ngspice, optimize, pcf, sizing, tables
+from ...openvaf import VerilogAError
+from . import bias
 from .topology import PORTS
 
 CORNER = "tt"
@@ -19,14 +17,9 @@ GAIN_LIMIT_DB = 1.0
 GBW_LIMIT = 0.10
 MARGIN_LIMIT_DEG = 5.0
 
-ESCAPE = re.compile(r"\x1b\[[0-9;]*m")
 PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)", re.MULTILINE)
 DIRECTIONS = {"in": "input", "out": "output", "inout": "inout"}
 PRE_OSDI = re.compile(r"^(\s*pre_osdi\s+)(\S+)\s*$", re.MULTILINE)
-
-
-class VerilogAError(RuntimeError):
-    """A model that can't be written, compiled or read back, with the file named."""
 
 
 # Parameters of the model, in the order the file declares them, with their unit and meaning
@@ -85,13 +78,13 @@ def model_values(loaded, spec, table_set, corner_name=CORNER):
     if corner is None:
         raise VerilogAError(f"{spec.path}: the specification has no corner {corner_name}")
     sizes = {name: (group.w_um, group.l_um, group.finger_width_um) for name, group in loaded.groups.items()}
-    point = bias.operating_point(table_set, corner.name, sizes, loaded.ibias_ua * 1e-6, corner.vdd, corner.vicm)
+    point = bias.operating_point(table_set, corner.name, sizes, loaded.ibias_ua * 1e-6, corner.vdd, corner.params["vicm"])
     if bool(point.off_grid):
         raise VerilogAError(f"{loaded.path}: the operating point at {corner.name} lies outside the tables")
     values = {name: float(value) for name, value in bias.small_signal(point).items()}
 
     # Cc and its bottom plate on OUTP, as the optimiser counts them
-    cc = optimize.capacitor(spec, corner, loaded.cc_w_um)
+    cc = optimize.capacitor(corner, loaded.cc_w_um)
     r1 = pcf.r1(values["gds1"], values["gds3a"], values["gds3b"], values["gm3a"], values["gm3b"])
     r2 = pcf.r2(values["gds5"], values["gm7"], values["gmb7"], values["gds7"], values["gds9a"], values["gds9b"],
                 values["gm9a"], values["gm9b"])
@@ -109,7 +102,7 @@ def model_values(loaded, spec, table_set, corner_name=CORNER):
         "iref": loaded.ibias_ua * 1e-6, "vref": float(point.nodes["vref"]),
         "gref": float(reference["gm"] + reference["gds"]),
     }
-    conditions = f"{corner.name}, {corner.vdd:g} V, {corner.temp:g} C and an input common mode of {corner.vicm:g} V"
+    conditions = f"{corner.name}, {corner.vdd:g} V, {corner.temp:g} C and an input common mode of {corner.params['vicm']:g} V"
     return Model(found, conditions)
 
 
@@ -205,39 +198,6 @@ def read(path):
     if bad:
         raise VerilogAError(f"{path}: parameter {', '.join(bad)} is not finite")
     return Model({name: found[name] for name, _, _ in PARAMETERS})
-
-
-# OpenVAF
-
-def compile_model(source, output):
-    """Compile a Verilog-A file into an OSDI library with OpenVAF, raising with its own message on failure."""
-    source, output = Path(source), Path(output)
-    if not source.is_file():
-        raise VerilogAError(f"{source}: no such Verilog-A file")
-    program = shutil.which("openvaf")
-    if program is None:
-        raise VerilogAError(f"{source}: openvaf is not on PATH, so the model can't be compiled")
-    output.parent.mkdir(parents=True, exist_ok=True)
-
-    # Write beside the target and rename, so that a failed build leaves no library behind
-    handle, temporary = tempfile.mkstemp(prefix=f".{output.name}.", dir=output.parent)
-    os.close(handle)
-    try:
-        try:
-            done = subprocess.run([program, str(source), "-o", temporary], stdin=subprocess.DEVNULL,
-                                  capture_output=True, text=True, errors="replace", timeout=300)
-        except subprocess.TimeoutExpired:
-            raise VerilogAError(f"{source}: openvaf ran longer than 300 s") from None
-        message = ESCAPE.sub("", (done.stdout + done.stderr)).strip()
-        if done.returncode != 0:
-            raise VerilogAError(f"{source}: openvaf exited with {done.returncode}:\n{message or 'no message'}")
-        if not Path(temporary).stat().st_size:
-            raise VerilogAError(f"{source}: openvaf wrote an empty library")
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, output)
-    finally:
-        Path(temporary).unlink(missing_ok=True)
-    return message
 
 
 # Benches on the model

@@ -38,6 +38,19 @@ The flow needs these tools on PATH, as the machine provides them: ngspice 45, xs
 
 The schematic and layout are drawn from the committed sizing, designs/pcf_ota/sizing.toml. The committed sizing, schematic, LEF and Verilog-A model must equal the ones built from source, and signoff checks that they do. After you change the specification, the tables or the tool, run `make views` and commit the result.
 
+## Blocks
+
+The tool sizes any block that has a package of its own under boxsizer/blocks. The tool's input, designs/BLOCK/spec.toml, names the block with `block = "BLOCK"` and names the specification and signoff configuration from which the corners, binding rows and loads are read. The search (`boxsizer size`), the sizing reader, the schematic writer, the datasheet and the area report take everything that belongs to the block from its package, so a new block needs a package, a layout floorplan and benches, and nothing else. A spec.toml that names no block or an unknown one, or a block package that lacks a part that the search needs, stops `boxsizer size` with a message that names the field or the part.
+
+| part of a block package | used by |
+|---|---|
+| topology (ports, transistors, capacitors, device groups, mirrors, schematic placement, datasheet text) | sizing reader, schematic writer, layout parameters, datasheet |
+| VARIABLES, GUARD and read_settings | reading the tool's input |
+| decode, layout_constraints, evaluate_corner and grid_steps | the search, which evaluates a whole population at one corner at a time |
+| sizing_text and without_wiring | the sizing file with its predictions |
+
+doc/sizing_benchmark.md gives the time and memory of a sizing run on one core.
+
 ## Layout checks
 
 `make checks` runs three KLayout Python scripts of the project on the layout with `$PYTHON_EXE`. They read the layer numbers from the kit's layer table and the layers as the SG13G2 Layout Rules define them, so N+ diffusion is Activ outside pSD whether or not nSD is drawn. The kit's DRC deck inside `signoff` stays the sign-off. Each script prints its figures as `name = number` and ends with one PASS or FAIL line. It exits with 1 on a violation and with 2 when it cannot run.
@@ -58,7 +71,8 @@ The specification is signoff/pcf_ota.limits.toml, a copy of the locked file, whi
 
 | path | holds |
 |---|---|
-| boxsizer/ | the Python package and the `boxsizer` command |
+| boxsizer/ | the Python package and the `boxsizer` command, which know no block by name |
+| boxsizer/blocks/ | one package for each block: its topology, operating point, constraints, sizing-file text and views |
 | designs/pcf_ota/ | sizing file, generated schematic, symbol, layout script, LEF and Verilog-A model |
 | scripts/ | report scripts that write the result tables of the notes in doc |
 | layout_checks/ | KLayout Python scripts for the guard rings, LU.b and the spacing beside wide metal |

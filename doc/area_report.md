@@ -48,42 +48,41 @@ A missing or unreadable sizing file or sizing tool input exits with 2, as for ev
 
 ## Report for pcf_ota
 
-The figures below are from `python3 -m boxsizer.cli area pcf_ota` on build/pcf_ota, built by `make all` on commit a1bf273 with the uncommitted change that adds this command. The sizing file and the layout script are as committed.
+The figures below are from `python3 -m boxsizer.cli area pcf_ota` on build/pcf_ota, built by `make signoff` from the sizing of 806 um² that this change commits (the run that ended in SIGNOFF PASS, named in the sizing note of pcf_ota).
 
 | device | model | fingers | units | finger W (um) | L (um) | predicted (um²) | drawn (um²) | error |
 |---|---|---|---|---|---|---|---|---|
-| MB1 | sg13_hv_pmos | 1 | 1 | 7.04 | 0.91 | 6.4064 | 6.4064 | 0.00 % |
-| Mt1 | sg13_hv_pmos | 28 | 7 | 7.04 | 0.91 | 179.3792 | 179.3792 | 0.00 % |
-| Mt2 | sg13_hv_pmos | 2 | 1 | 7.04 | 0.91 | 12.8128 | 12.8128 | 0.00 % |
-| MB2 | sg13_hv_pmos | 1 | 1 | 7.04 | 0.91 | 6.4064 | 6.4064 | 0.00 % |
-| MB3 | sg13_hv_nmos | 12 | 1 | 5.02 | 0.62 | 37.3488 | 37.3488 | 0.00 % |
-| M1, M2 | sg13_hv_pmos | 40 | 4 | 4.94 | 0.55 | 108.6800 | 108.6800 | 0.00 % |
-| M3a, M4a | sg13_hv_nmos | 2 | 2 | 3.00 | 0.92 | 5.5200 | 5.5200 | 0.00 % |
-| M3b, M4b | sg13_hv_nmos | 2 | 2 | 2.60 | 0.92 | 4.7840 | 4.7840 | 0.00 % |
-| M5, M6 | sg13_hv_pmos | 2 | 2 | 3.43 | 0.59 | 4.0474 | 4.0474 | 0.00 % |
-| M7, M8 | sg13_hv_pmos | 10 | 2 | 4.85 | 0.46 | 22.3100 | 22.3100 | 0.00 % |
-| M9a, M10a | sg13_hv_nmos | 2 | 2 | 3.31 | 12.16 | 80.4992 | 80.4992 | 0.00 % |
-| M9b, M10b | sg13_hv_nmos | 2 | 2 | 3.27 | 12.16 | 79.5264 | 79.5264 | 0.00 % |
+| MB1, MB2 | sg13_hv_pmos | 1 | 1 | 3.31 | 0.45 | 1.4895 | 1.4895 | 0.00 % |
+| Mt1 | sg13_hv_pmos | 28 | 7 | 3.31 | 0.45 | 41.7060 | 41.7060 | 0.00 % |
+| Mt2 | sg13_hv_pmos | 2 | 1 | 3.31 | 0.45 | 2.9790 | 2.9790 | 0.00 % |
+| MB3 | sg13_hv_nmos | 5 | 1 | 4.94 | 0.45 | 11.1150 | 11.1150 | 0.00 % |
+| M1, M2 | sg13_hv_pmos | 32 | 4 | 4.91 | 0.40 | 62.8480 | 62.8480 | 0.00 % |
+| M3a, M4a | sg13_hv_nmos | 2 | 2 | 2.81 | 0.85 | 4.7770 | 4.7770 | 0.00 % |
+| M3b, M4b | sg13_hv_nmos | 2 | 2 | 2.10 | 0.85 | 3.5700 | 3.5700 | 0.00 % |
+| M5, M6 | sg13_hv_pmos | 2 | 2 | 7.23 | 0.40 | 5.7840 | 5.7840 | 0.00 % |
+| M7, M8 | sg13_hv_pmos | 4 | 2 | 4.97 | 0.40 | 7.9520 | 7.9520 | 0.00 % |
+| M9a, M10a | sg13_hv_nmos | 2 | 2 | 2.14 | 16.00 | 68.4800 | 68.4800 | 0.00 % |
+| M9b, M10b | sg13_hv_nmos | 2 | 2 | 2.11 | 16.00 | 67.5200 | 67.5200 | 0.00 % |
 
-Rows that name two devices hold the figures of each of them. Every device has the predicted fingers and units in the layout, and every drawn gate area equals W × L of the sizing file to better than 1e-6 um², so no device is beyond the grid.
+Rows that name two devices hold the figures of each of them. Every device has the predicted fingers and units in the layout, and every drawn gate area equals W × L of the sizing file, so no device is beyond the grid.
 
 | area | predicted (um²) | drawn (um²) | error |
 |---|---|---|---|
-| gates of the 19 devices | 853.09 | 853.09 | 0.00 % |
-| dummies, 24 predicted and 24 drawn | 228.61 | 228.61 | 0.00 % |
-| capacitors Cc1 and Cc2, 12.35 × 12.35 um each | 305.05 | 305.05 | 0.00 % |
-| gate and capacitor | 1386.75 | 1386.75 | 0.00 % |
+| gates of the 19 devices | 500.64 | 500.64 | 0.00 % |
+| dummies, 24 predicted and 24 drawn | 177.61 | 177.61 | 0.00 % |
+| capacitors Cc1 and Cc2, 8 × 8 um each | 128.00 | 128.00 | 0.00 % |
+| gate and capacitor | 806.25 | 806.25 | 0.00 % |
 
 | outline | width (um) | height (um) | area (um²) | fill |
 |---|---|---|---|---|
-| sizing tool's estimate | 108.25 | 90.84 | 9833.4 | 14.1 % |
-| Magic cell box (LEF SIZE) | 87.74 | 90.855 | 7971.6 | 17.4 % |
-| GDS extent, with ThickGateOx | 88.28 | 91.395 | 8068.4 | |
+| sizing tool's estimate | 103.90 | 84.84 | 8814.9 | 9.1 % |
+| Magic cell box (LEF SIZE) | 110.78 | 85.055 | 9422.4 | 8.6 % |
+| GDS extent, with ThickGateOx | 111.32 | 85.595 | 9528.4 | |
 
-The outline estimate is 23.4 % above the drawn box. Its height agrees within 0.02 um, and the whole error is in the width. The estimate gives the width as 95.9 um plus the side of Cc, but the drawn width is set by the two rows of second-stage loads, which run from 0 to 80.31 um, while the capacitor column ends at 70.34 um. Only 17.4 % of the box is gate and capacitor.
+The outline estimate is 6.4 % below the drawn box, most of it in the width: the estimate gives 95.9 um plus the side of Cc, while the drawn width is set by the rows of the second-stage loads, whose 16 um channels make them the widest rows of the block. For the sizing of 1387 um² that this tool wrote before, the same report read an estimate 23.4 % above the box (9833 against 7972 um²), so the error of the width term changes sign with the sizing. Only 8.6 % of the box is gate and capacitor.
 
 ## Outline model for a packed floorplan
 
-The layout script stacks the PMOS groups in a column of their own n-well rings, runs 14 trunks down a channel beside it and puts the capacitors, the first-stage loads and the cascode diode beyond the channel. In the build above the channel takes 9.25 um over the full height (840 um², 10.5 % of the box), and the region beyond it holds 1867 um² (23 % of the box) that is outside every unit cell, capacitor cell and n-well and more than 1.5 um inside the box, mostly beside the capacitors and between the cascode diode and the second-stage rows. These two figures were measured on the same GDS with klayout.db and are not part of the command's output.
+The layout script stacks the PMOS groups in a column of their own n-well rings, runs 14 trunks down a channel beside it and puts the capacitors, the first-stage loads and the cascode diode beyond the channel. In the build of the 1387 um² sizing (commit a1bf273) the channel took 9.25 um over the full height (840 um², 10.5 % of the box), and the region beyond it held 1867 um² (23 % of the box) that is outside every unit cell, capacitor cell and n-well and more than 1.5 um inside the box, mostly beside the capacitors and between the cascode diode and the second-stage rows. These two figures were measured on the same GDS with klayout.db and are not part of the command's output.
 
 For the planned floorplan the outline model should follow the packing rather than the script's fixed columns. The PMOS groups that share a supply share one n-well ring, so the ring and well margin are counted once per well around the packed rows of that well, not once per group. The rows of each well are folded to the width that the packing step gives them, not to the fixed column of 36 um, so the device area sets the width and height together, and a row count follows from that width as in the present folding estimate. The capacitors stand in a column of their own, which adds the side of Cc and its gaps to the width and sets a least height of two sides and a gap. The trunks run over the devices on the upper metals, so the channel term drops out, and the model instead must check that each row is wide enough for the trunks that cross it. The outline is then the larger of the device and capacitor heights times the sum of their widths, over a packing efficiency that this report calibrates, because its fill and outline error are the two figures that such a model must match on every drawn layout.

@@ -2,7 +2,7 @@
 
 boxsizer.pcf codes the small-signal analysis of section 2 of High gain two-stage amplifier with positive capacitive feedback compensation (the PCF paper) for pcf_ota. Every function takes plain numbers in siemens, ohms, farads and rad/s, so you can feed it values from the device tables, from an operating point or from the paper. The optimiser sizes the amplifier from these functions, and the tests below hold them to a sympy solution of the node equations, to an ngspice macromodel and to Table 2 of the paper.
 
-Equation numbers refer to the PCF paper. Node names are those of boxsizer.topology.
+Equation numbers refer to the PCF paper. Node names are those of boxsizer.blocks.pcf_ota.topology.
 
 ## Small-signal model
 
@@ -111,7 +111,7 @@ Each comparison runs in `make test`. The figures below were read from the output
 
 | comparison | reference | sets | worst error | command |
 |---|---|---|---|---|
-| node equations | sympy solution of the full differential circuit, with Cc1, Cc2 and the devices placed on the nets of boxsizer.topology, cascode node included | 5, at ten frequencies from 1 kHz to 1 GHz | 8.9e-16 in magnitude, 2.5e-14 degrees in phase | `python3 -m pytest -q -s tests/test_pcf.py -k sympy_agrees` |
+| node equations | sympy solution of the full differential circuit, with Cc1, Cc2 and the devices placed on the nets of boxsizer.blocks.pcf_ota.topology, cascode node included | 5, at ten frequencies from 1 kHz to 1 GHz | 8.9e-16 in magnitude, 2.5e-14 degrees in phase | `python3 -m pytest -q -s tests/test_pcf.py -k sympy_agrees` |
 | macromodel | ngspice AC of the VCCS, R and C macromodel in tests/cases/pcf_macromodel.sp, built from the device values | 5, at the same frequencies | 4.0e-6 in magnitude, 1.0e-4 degrees in phase | `python3 -m pytest -q -s tests/test_pcf_macromodel.py` |
 | GBW and margin | unity crossing and phase of the same ngspice runs | 5 | 8.5e-7 in GBW, below 1e-4 degrees in margin | `python3 -m pytest -q -s tests/test_pcf_macromodel.py -k gbw` |
 | Table 2 | estimated column of Table 2 from the values of Table 1 | 1 | see below | `python3 -m pytest -q -s tests/test_pcf.py -k paper` |

@@ -10,19 +10,19 @@ The mc bench ran on the extracted netlist, with the 30 samples and the fixed see
 signoff sim signoff/pcf_ota.toml mc --corner ss_cold --samples 30
 ```
 
-The layout was built by `make all` from designs/pcf_ota/sizing.toml as committed in a1bf273, which commit 01ba3b9 leaves unchanged, and `signoff run signoff/pcf_ota.toml` on the same build ended in SIGNOFF PASS. signoff sim extracts the layout itself, as in its own run.
+The layout was built by `make signoff` from the sizing of 806 um2 that this change commits, and `signoff run signoff/pcf_ota.toml` on the same build ended in SIGNOFF PASS. signoff sim extracts the layout itself, as in its own run. The same record for the sizing of 1387 um2 that the tool wrote before (commit 01ba3b9) found no miss either, with a least gain of 72.42 dB and offset sigmas from 1.40 to 1.57 mV.
 
 ## Results
 
 | crossing | least gain (dB) | greatest gain (dB) | latched samples | unstable samples | offset sigma (mV) |
 |---|---|---|---|---|---|
-| ss_cold | 73.44 | 80.33 | 0 | 0 | 1.55 |
-| ff_hot | 72.95 | 77.73 | 0 | 0 | 1.42 |
-| ss_hot_bcs | 73.61 | 78.24 | 0 | 0 | 1.40 |
-| ff_cold_wcs | 72.42 | 79.55 | 0 | 0 | 1.57 |
-| sf_cold | 73.61 | 80.56 | 0 | 0 | 1.52 |
-| fs_hot | 72.63 | 77.35 | 0 | 0 | 1.44 |
+| ss_cold | 73.68 | 78.32 | 0 | 0 | 1.77 |
+| ff_hot | 72.93 | 76.47 | 0 | 0 | 1.78 |
+| ss_hot_bcs | 73.82 | 77.36 | 0 | 0 | 1.69 |
+| ff_cold_wcs | 72.59 | 77.16 | 0 | 0 | 1.92 |
+| sf_cold | 73.81 | 78.43 | 0 | 0 | 1.81 |
+| fs_hot | 72.82 | 76.29 | 0 | 0 | 1.79 |
 
-Every sample at every crossing meets the three binding rows (no latch, no right-half-plane pole, a gain of at least 60 dB), and the offset sigma stays below the 3 mV of the stretch row. The least gain of all, 72.42 dB at ff_cold_wcs, equals that of ff_cold in the same signoff run, because the capacitor corner does not move the DC gain. In the same way ss_hot_bcs repeats the gains of ss_hot. At the five corners of that run the least gain was 72.29 dB (fs_cold) and the offset sigma at tt 1.49 mV.
+Every sample at every crossing meets the three binding rows (no latch, no right-half-plane pole, a gain of at least 60 dB), and the offset sigma stays below the 3 mV of the stretch row. The least gain of all, 72.59 dB at ff_cold_wcs, equals that of ff_cold in the same signoff run, because the capacitor corner does not move the DC gain. In the same way ss_hot_bcs repeats the gains of ss_hot. At the five corners of that run the least gain was 72.51 dB (fs_cold) and the offset sigma at tt 1.80 mV.
 
 No crossing missed a row, so no design change was needed and no row of the project's own was added for a crossing.

@@ -1,6 +1,6 @@
 # pcf_ota Verilog-A model
 
-The Verilog-A model of pcf_ota is a behavioural view of the block for system simulation. It is a linear small-signal model of the amplifier around its balanced operating point at tt, built from the values that boxsizer.bias and boxsizer.pcf predict for the committed sizing from the device tables. It has the same seven ports as the symbol and the transistor netlist, so you can put it in place of the subcircuit pcf_ota. It is never part of the signed-off block, which contains no ideal element.
+The Verilog-A model of pcf_ota is a behavioural view of the block for system simulation. It is a linear small-signal model of the amplifier around its balanced operating point at tt, built from the values that boxsizer.blocks.pcf_ota.bias and boxsizer.pcf predict for the committed sizing from the device tables. It has the same seven ports as the symbol and the transistor netlist, so you can put it in place of the subcircuit pcf_ota. It is never part of the signed-off block, which contains no ideal element.
 
 The model has the form of the small-signal macromodel of the equation tests. Each side has a transconductance gm1 into the first-stage node N1 (or N2) with R1 and C1, a transconductance gm5 into the cascode node N3 (or N4) whose capacitance sets the cascode pole, and the cascode current into the output with R2 and C2. Cc connects each first-stage node to the output of the same polarity, as Cc1 and Cc2 do in the schematic. The load that you connect to OUTP and OUTN adds to C2, so it moves the poles as it does in the transistor netlist, and one model serves every load.
 
@@ -31,7 +31,7 @@ pre_osdi build/pcf_ota/pcf_ota.osdi
 .endc
 ```
 
-ngspice resolves a relative `pre_osdi` path against the folder of the deck that it runs. The bench benches/pcf_ota/model_ac.sp names the library relative to its own folder, and boxsizer.verilog_a.render_bench makes that path absolute when it renders the bench into a run folder.
+ngspice resolves a relative `pre_osdi` path against the folder of the deck that it runs. The bench benches/pcf_ota/model_ac.sp names the library relative to its own folder, and boxsizer.blocks.pcf_ota.verilog_a.render_bench makes that path absolute when it renders the bench into a run folder.
 
 ## Ports and bias
 

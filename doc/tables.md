@@ -44,6 +44,21 @@ A lookup interpolates with 4-point Lagrange stencils in log L, VSB, VDS and VGS.
 
 A 50 mV VGS step would do in strong inversion. The VSB step had to be 150 mV, because with 300 mV steps the PMOS at L = 0.6 um and VSG = 1.0 V, where VSB moves it from moderate into weak inversion, was 3.2 % low in gm between the nodes.
 
+## Reading the tables in place
+
+A run reads each table set once and keeps it on a read-only memory map of its file, so that no set is copied into memory. `np.savez` stores every member of the .npz file uncompressed, and `Tables` finds the data of each member past its zip and .npy headers and uses the quantity arrays in place. The CRC of every member is checked when the set is read, through plain reads that leave the map untouched. A compressed member (a file written by `np.savez_compressed`), a quantity that is not float32 or is stored in Fortran order, and a garbled or cut file raise `TableError`. The axes and scalars are small and are copied.
+
+A lookup of many points (`Device.at` and `Device.vgs_for_current`) takes the 256 nodes around each point from the float32 maps and works on them alone in double precision. The log of each node of ID, gm, gmb, gds, sid and sfl is taken from its single-precision mantissa and its exact exponent, which is within 1e-7 of the double-precision log, and the division by the table's width follows the interpolation. The width correction is the only array derived from a set. It is kept in float32 with the shape (quantity, finger width, L, VSB, VDS, VGS), 10.2 MB for the NMOS and 10.8 MB for the PMOS of each table file, and corners that share a file share it, 190 MB for the nine sets.
+
+Against the same interpolation in double precision throughout, which tests/test_tables_precision.py computes from the same nodes, the largest relative difference found was 4.5e-7, in gm on the test slice between its nodes. Capacitances and VTH differ only by the order of the sums.
+
+| tables | points per device | ID, gm, gds | cgg, cdd, VTH | VGS solved from ID |
+|---|---|---|---|---|
+| test slice at tt | 800 | 4.5e-7 | 1.9e-12 | 2.1e-6 V |
+| build/tables at tt | 120 | 5.9e-8 | 3.2e-15 | 6.2e-8 V |
+
+A table file must not be rewritten in place while a run has it mapped. `boxsizer tables` therefore writes each set beside the old file and renames it over the old one, and a run that is under way keeps the set it started with.
+
 ## Build time and memory
 
 `make tables` builds one table set for each process and temperature of the corners in signoff/pcf_ota.toml: the five corners of the specification and the four crossings at other temperatures (ss_hot_bcs and ff_cold_wcs share the sets of ss_hot and ff_cold). `/usr/bin/time -v taskset -c 2,3 python3 -m boxsizer.cli tables signoff/pcf_ota.toml -o build/tables_timed`, run on two cores of this machine while other jobs used the rest, built the nine sets two at a time in 271.5 s of wall time. Each corner took one ngspice process.
@@ -62,9 +77,11 @@ A 50 mV VGS step would do in strong inversion. The VSB step had to be 150 mV, be
 
 The times and memory are printed by `boxsizer tables` for each corner, and the memory is the peak resident size of the ngspice process. The Python process that folds the raw files peaked at 628 MB. Each table set takes 158 MB in build/tables, 1.4 GB in all. The tt table set came out identical byte for byte from three independent builds (md5sum of tt_27.npz).
 
+A process that reads all nine sets and looks up both devices at every corner peaked at 814 MB resident (`ru_maxrss`), where converting every set to double precision had taken 7.8 GB. A mapped page counts as resident only once a lookup has touched it, and touching every node of every set raised the peak to 1578 MB.
+
 ## Agreement with a direct operating point
 
-tests/test_tables_agree.py runs a direct ngspice operating point of each device at each corner, at a bias off the grid in every axis, and compares gm, gds and cgg with the lookup. The limit is 2 %. `make test` checks tt only, and `make tables-check` checks every corner of signoff/pcf_ota.toml, crossings included. The figures below are from `make tables-check` on the tables in build/tables, which equal those of the run above.
+tests/test_tables_agree.py runs a direct ngspice operating point of each device at each corner, at a bias off the grid in every axis, and compares gm, gds and cgg with the lookup. The limit is 2 %. `make test` checks tt only, and `make tables-check` checks every corner of signoff/pcf_ota.toml, crossings included. The figures below are from `make tables-check` on the tables in build/tables, which equal those of the run above. The same check, run again after the lookups moved onto the mapped single-precision tables, gave the same figures to the last digit shown.
 
 | corner | device | L (um) | VGS (V) | VDS (V) | VSB (V) | gm | gds | cgg |
 |---|---|---|---|---|---|---|---|---|
