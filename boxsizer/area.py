@@ -399,6 +399,8 @@ def build(block, sizing_path, netlist_path, gds_path, spec_path, progress=print)
         raise AreaError(f"{sizing_path}: sizes cell {loaded.cell}, not {block}")
     progress(f"area: reading the sizing tool's input {spec_path}")
     spec = optimize.load_spec(spec_path)
+    if not hasattr(spec.block, "layout_estimates"):
+        raise AreaError(f"{spec_path}: the block module {spec.block.NAME} has no layout_estimates, so no outline can be predicted")
     progress(f"area: reading netlist {netlist_path}")
     instances = read_netlist(netlist_path, block)
     progress(f"area: reading layout {gds_path}, cell {block}")

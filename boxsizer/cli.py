@@ -46,12 +46,12 @@ def run_tables(arguments):
     if arguments.slice:
         corners = [c for c in tables.read_corners(arguments.limits) if c.name in tables.SLICE_CORNERS]
         output = arguments.output or Path("tests/cases/tables")
-        command = f"boxsizer tables --slice -o {output}"
+        command = f"boxsizer tables {arguments.limits} --slice -o {output}"
         tables.build(corners, output, tables.SLICE_GRID, command, arguments.jobs)
     else:
         corners = tables.read_corners(arguments.limits)
         output = arguments.output or Path("build/tables")
-        tables.build(corners, output, tables.Grid(), "boxsizer tables", arguments.jobs)
+        tables.build(corners, output, tables.Grid(), f"boxsizer tables {arguments.limits}", arguments.jobs)
     print(f"boxsizer: wrote {output}/index.toml in {time.monotonic() - started:.0f} s")
 
 

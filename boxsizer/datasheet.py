@@ -495,7 +495,7 @@ def build(run_folder, config, curve_folder=None, plots_prefix="datasheet"):
     curve_folder = Path(curve_folder) if curve_folder else run_folder
     rows, corners, source, cell = load_spec(config)
     try:
-        topology = blocks.topology(cell)
+        topology = blocks.topology(cell, parts=blocks.DATASHEET_PARTS)
     except blocks.BlockError as error:
         raise DatasheetError(f"{config}: {error}") from None
     run = read_run(run_folder, rows, corners, cell)
@@ -592,7 +592,7 @@ def build(run_folder, config, curve_folder=None, plots_prefix="datasheet"):
         series = [("gain_db (dB)", entries[gain_row].row, gains), ("pm_deg (deg)", entries[margin_row].row, margins)]
         plots["gain_phase_loads.png"] = plot_loads(series, corners, run_name)
         lines += ["The phase margin is the phase_margin row of values.csv. The gain at the loads other than "
-                  f"{with_unit(entries['dc_gain'].row.at.get('cload'), 'F')} is no row of the specification, so it is read from the "
+                  f"{with_unit(entries[gain_row].row.at.get('cload'), 'F')} is no row of the specification, so it is read from the "
                   "log of each ac run. The logs are checked against dc_gain where that row has values.", "",
                   f"![gain_db and pm_deg against the load]({plots_prefix}/gain_phase_loads.png)", ""]
     else:

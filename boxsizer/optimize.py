@@ -53,6 +53,7 @@ class Corner:
     temp: float
     cap: str
     params: dict = field(default_factory=dict, hash=False, compare=False)
+    source: str = field(default="", compare=False)
 
     @property
     def table(self):
@@ -140,12 +141,27 @@ def picofarads(text, path, name):
     return float(match[1])
 
 
+def unique(paths):
+    """The (path, field) pairs with each file once, as the specification and configuration may be one file."""
+    return list({Path(path): (path, field_name) for path, field_name in reversed(paths)}.values())[::-1]
+
+
 def read_rows(paths, owner):
-    """Binding rows of the specification and of the configuration, by name."""
-    rows = {}
-    for path, field_name in paths:
+    """Binding rows of the specification and of the configuration, by name.
+
+    A row that both files give is refused, because the configuration must never replace a
+    locked limit.
+    """
+    rows, given = {}, {}
+    for path, field_name in unique(paths):
         data = read_toml(path, owner, field_name)
         for index, entry in enumerate(data.get("spec", [])):
+            if not isinstance(entry, dict):
+                raise SpecError(path, f"spec[{index}]", "is not a table")
+            if entry.get("name") in given:
+                raise SpecError(path, f"spec.{entry['name']}", f"is given again, after {given[entry['name']]}")
+            if isinstance(entry.get("name"), str):
+                given[entry["name"]] = path
             if entry.get("stretch"):
                 continue
             name = entry.get("name")
@@ -164,10 +180,12 @@ def read_rows(paths, owner):
 
 def read_corners(paths, owner):
     corners = []
-    for path, field_name in paths:
+    for path, field_name in unique(paths):
         data = read_toml(path, owner, field_name)
         for index, entry in enumerate(data.get("corner", [])):
             prefix = f"corner[{index}]."
+            if not isinstance(entry, dict):
+                raise SpecError(path, f"corner[{index}]", "is not a table")
             name = entry.get("name")
             if not isinstance(name, str):
                 raise SpecError(path, prefix + "name", "missing")
@@ -183,7 +201,7 @@ def read_corners(paths, owner):
             if any(corner.name == name for corner in corners):
                 continue
             corners.append(Corner(name, entry["process"], float(number(entry, "vdd", path, prefix)),
-                                  float(number(entry, "temp", path, prefix)), cap, values))
+                                  float(number(entry, "temp", path, prefix)), cap, values, f"{path}: corner[{index}]"))
     if not corners:
         raise SpecError(paths[0][0], "corner", "no corner is given")
     return corners
@@ -215,7 +233,9 @@ def load_spec(path):
     corners = read_corners(sources, path)
 
     # Guard bands that the block declares, each within its range
-    guard_table = data.get("guard")
+    guard_table = data.get("guard", {})
+    if not isinstance(guard_table, dict):
+        raise SpecError(path, "guard", "is not a table")
     guard = {key: float(number(guard_table, key, path, "guard.", low, high)) for key, (low, high) in block.GUARD.items()}
     unknown = sorted(set(guard_table) - set(block.GUARD))
     if unknown:
@@ -455,12 +475,14 @@ def polish(start, spec, table_set, area_scale, report, iterations, reach=0.25):
     or the slack it has at start where that is less, so that SLSQP never has to buy margin
     with area first. Returns None where SLSQP fails.
     """
-    free = ~kinds_of(spec, "count")
     low, high = bounds_of(spec)
     ratio = kinds_of(spec, "ratio")
     room = np.where(ratio, reach * (1 - start), start * reach)
     low = np.maximum(low, np.where(ratio, start - room, start / (1 + reach)))
     high = np.minimum(high, np.where(ratio, start + room, start * (1 + reach)))
+
+    # A ratio that starts at one has an empty box, so it is held with the counts
+    free = ~kinds_of(spec, "count") & (high > low)
     span = np.where(high > low, high - low, 1.0)
     step = 1e-3
 

@@ -177,3 +177,64 @@ def test_single_precision_picks_the_same_feasible_set(monkeypatch):
     for index in differ:
         print(f"candidate {index} differs: least slack {least_single[index]:+.3g} single, {least_double[index]:+.3g} double")
     assert all(abs(least_single[index]) < 1e-4 for index in differ)
+
+
+# Inputs that the reader refuses
+
+def test_configuration_cannot_give_a_locked_row_again(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "dc_gain"\nfigure = "ac.gain_db"\nmin = 60\nat = {cload = "5p"}\n')
+    path = spec_with(tmp_path, PCF_SPEC, lambda text: text.replace('config = "tests/cases/optimize/limits_tt.toml"',
+                                                                 f'config = "{config}"'))
+    with pytest.raises(optimize.SpecError, match=r"config.toml: spec.dc_gain: is given again, after"):
+        optimize.load_spec(path)
+
+
+@pytest.mark.parametrize("text, field", [('spec = ["dc_gain"]\n', r"spec\[0\]: is not a table"),
+                                         ('corner = ["tt"]\n', r"corner\[0\]: is not a table")])
+def test_entry_that_is_not_a_table_is_refused(tmp_path, text, field):
+    config = tmp_path / "config.toml"
+    config.write_text(text)
+    path = spec_with(tmp_path, PCF_SPEC, lambda spec: spec.replace('config = "tests/cases/optimize/limits_tt.toml"',
+                                                                 f'config = "{config}"'))
+    with pytest.raises(optimize.SpecError, match=field):
+        optimize.load_spec(path)
+
+
+def test_guard_that_is_not_a_table_is_refused(tmp_path):
+    path = spec_with(tmp_path, PCF_SPEC, lambda text: text.replace('block = "pcf_ota"\n', 'block = "pcf_ota"\nguard = 3\n')
+                                                          .replace("[guard]\n", "[unused]\n"))
+    with pytest.raises(optimize.SpecError, match=r"guard: is not a table"):
+        optimize.load_spec(path)
+
+
+def test_corner_without_input_common_mode_names_its_file(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((ROOT / "tests" / "cases" / "optimize" / "limits_tt.toml").read_text().replace("params = {vicm = 1.0}", ""))
+    path = spec_with(tmp_path, PCF_SPEC, lambda text: text.replace("tests/cases/optimize/limits_tt.toml", str(limits)))
+    with pytest.raises(optimize.SpecError, match=r"limits.toml: corner\[0\].params.vicm: missing"):
+        optimize.load_spec(path)
+
+
+def test_polish_holds_a_ratio_that_starts_at_one(pcf_spec):
+    # A ratio at its upper bound has an empty box; it must stay there, not move up to 2
+    start = pcf_spec.start.copy()
+    index = pcf_spec.names.index("load2_ratio")
+    start[index] = 1.0
+    lines = []
+    polished = optimize.polish(start, pcf_spec, tables.Tables(pcf_spec.tables), 1000.0, lines.append, 2)
+    print("\n".join(lines))
+    low, high = optimize.bounds_of(pcf_spec)
+    assert polished is not None
+    assert polished[index] == 1.0
+    assert np.all(polished >= low - 1e-12) and np.all(polished <= high + 1e-12)
+
+
+def test_datasheet_of_a_block_without_its_rows_is_refused(monkeypatch):
+    from boxsizer import datasheet
+    from boxsizer.blocks.pcf_ota import topology
+
+    monkeypatch.delattr(topology, "GAIN_ROW")
+    cases = ROOT / "tests" / "cases" / "datasheet"
+    with pytest.raises(datasheet.DatasheetError, match=r"the topology of pcf_ota lacks GAIN_ROW"):
+        datasheet.build(cases / "run", cases / "pcf_ota.toml")

@@ -8,6 +8,7 @@ PARTS = ("NAME", "topology", "VARIABLES", "GUARD", "read_settings", "decode", "l
          "evaluate_corner", "grid_steps", "sizing_text", "without_wiring")
 TOPOLOGY_PARTS = ("PORTS", "TRANSISTORS", "CAPACITORS", "GROUPS", "REFERENCE", "MIRRORS", "PLACEMENT", "TITLES",
                   "DESCRIPTION")
+DATASHEET_PARTS = TOPOLOGY_PARTS + ("GAIN_ROW", "MARGIN_ROW", "UNITY_ROWS")
 
 
 class BlockError(ValueError):
@@ -31,10 +32,10 @@ def load(name, parts=PARTS):
     return module
 
 
-def topology(name):
+def topology(name, parts=TOPOLOGY_PARTS):
     """The topology of a block, checked for the parts that the sizing reader and the writers take."""
     module = load(name, parts=("topology",)).topology
-    missing = [part for part in TOPOLOGY_PARTS if not hasattr(module, part)]
+    missing = [part for part in parts if not hasattr(module, part)]
     if missing:
         raise BlockError(f"the topology of {name} lacks {', '.join(missing)}")
     return module

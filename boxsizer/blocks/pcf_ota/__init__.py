@@ -109,7 +109,8 @@ def read_settings(data, spec):
     path = spec.path
     for corner in spec.corners:
         if "vicm" not in corner.params:
-            raise SpecError(spec.sources["config"], f"corner {corner.name}", "gives no params.vicm")
+            where, _, index = corner.source.rpartition(": ")
+            raise SpecError(where or spec.sources["config"], f"{index or corner.name}.params.vicm", "missing")
     limits, loads, gbw_load, gain_load = read_limits(spec)
     design, layout = data.get("design"), data.get("layout")
     if not isinstance(layout, dict) or not isinstance(layout.get("script"), str):

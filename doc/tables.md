@@ -114,4 +114,4 @@ The check holds the same finger width as the tables. tests/test_bias.py also com
 
 ## Test slice
 
-tests/cases/tables holds a slice at tt on a coarse grid (L of 0.45, 1 and 10 um, and 0.4 um for the PMOS, VGS in 200 mV steps, VDS from 0.1 to 3.4 V in 300 mV steps, VSB of 0, 0.9, 1.8 and 2.7 V). It is written by `boxsizer tables --slice`, the same generator, and its index says so. It holds the width correction at 2, 2.5, 3, 4 and 10 um at VSB of 0 and 2.7 V. The unit tests in tests/test_tables.py use it for the grid edges, names that do not exist, missing and garbled files, and the gm/ID branch, and tests/test_optimize.py runs a small optimisation on it.
+tests/cases/tables holds a slice at tt on a coarse grid (L of 0.45, 1 and 10 um, and 0.4 um for the PMOS, VGS in 200 mV steps, VDS from 0.1 to 3.4 V in 300 mV steps, VSB of 0, 0.9, 1.8 and 2.7 V). It is written by `boxsizer tables signoff/pcf_ota.toml --slice`, the same generator, and its index names the command. It holds the width correction at 2, 2.5, 3, 4 and 10 um at VSB of 0 and 2.7 V. The unit tests in tests/test_tables.py use it for the grid edges, names that do not exist, missing and garbled files, and the gm/ID branch, and tests/test_optimize.py runs a small optimisation on it.
