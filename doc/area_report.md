@@ -48,7 +48,7 @@ A missing or unreadable sizing file or sizing tool input exits with 2, as for ev
 
 ## Report for pcf_ota
 
-The figures below are from `python3 -m boxsizer.cli area pcf_ota` on build/pcf_ota, built by `make signoff` from the sizing of 806 um² that this change commits (the run that ended in SIGNOFF PASS, named in the sizing note of pcf_ota).
+The figures below are from `python3 -m boxsizer.cli area pcf_ota` on build/pcf_ota, built by `make signoff` at commit 7683d4c from the sizing of 806 um² committed there (the run that ended in SIGNOFF PASS, named in the sizing note of pcf_ota).
 
 | device | model | fingers | units | finger W (um) | L (um) | predicted (um²) | drawn (um²) | error |
 |---|---|---|---|---|---|---|---|---|

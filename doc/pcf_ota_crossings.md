@@ -10,7 +10,7 @@ The mc bench ran on the extracted netlist, with the 30 samples and the fixed see
 signoff sim signoff/pcf_ota.toml mc --corner ss_cold --samples 30
 ```
 
-The layout was built by `make signoff` from the sizing of 806 um2 that this change commits, and `signoff run signoff/pcf_ota.toml` on the same build ended in SIGNOFF PASS. signoff sim extracts the layout itself, as in its own run. The same record for the sizing of 1387 um2 that the tool wrote before (commit 01ba3b9) found no miss either, with a least gain of 72.42 dB and offset sigmas from 1.40 to 1.57 mV.
+The layout was built by `make signoff` at commit 7683d4c from the sizing of 806 um2 committed there, and `signoff run signoff/pcf_ota.toml` on the same build ended in SIGNOFF PASS. signoff sim extracts the layout itself, as in its own run. The same record for the sizing of 1387 um2 that the tool wrote before (commit 01ba3b9) found no miss either, with a least gain of 72.42 dB and offset sigmas from 1.40 to 1.57 mV.
 
 ## Results
 

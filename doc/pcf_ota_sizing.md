@@ -40,7 +40,7 @@ The objective is the summed gate area of all devices and their row-end dummies, 
 
 ## Result
 
-The committed sizing has a first stage of 280 uA, a second stage of 20 uA and Cc of 8 x 8 um, the smallest side that the search allows. It needs 806 um2 of gate and capacitor area, against 1387 um2 for the sizing that the tool wrote before the polish was changed and 3215 um2 for the hand sizing in the same measure. Its layout is 110.78 x 85.05 um (9422 um2 as the layout script prints it, 9528 um2 as signoff measures the area row), against 8068 um2 for the 1387 um2 sizing and 10474 um2 for the hand sizing. The bounding box grew although the gate area fell, because the loads M9 and M10 now have the longest channel that the tables hold (16 um) and their rows set the width of the block. The objective is the gate and capacitor area, and the outline is only held below the area limit. These figures are from `make size`, `make views` and `make signoff` on this machine, the area as the sizing file prints it and the outline as the layout script prints it.
+The committed sizing has a first stage of 280 uA, a second stage of 20 uA and Cc of 8 x 8 um, the smallest side that the search allows. It needs 806 um2 of gate and capacitor area, against 1387 um2 for the sizing that the tool wrote before the polish was changed and 3215 um2 for the hand sizing in the same measure. Its layout is 110.78 x 85.05 um (9422 um2 as the layout script prints it, 9528 um2 as signoff measures the area row), against 8068 um2 for the 1387 um2 sizing and 10474 um2 for the hand sizing. The bounding box grew although the gate area fell, because the loads M9 and M10 now have the longest channel that the tables hold (16 um) and their rows set the width of the block. The objective is the gate and capacitor area, and the outline is only held below the area limit. These figures are from `make size`, `make views` and `make signoff` on this machine at commit 7683d4c, the area as the sizing file prints it and the outline as the layout script prints it.
 
 | group | W (um) | L (um) | fingers | units |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The least predicted phase margin with wiring is 55.8 degrees at sf_cold with 5 p
 
 ## Predicted against simulated
 
-The sizing file holds two sets of predictions: [schematic] leaves the wiring out and [predicted] adds it, and the tool holds its constraints on the second. The table sets the first beside the schematic simulation of the ac and op benches (`signoff sim signoff/pcf_ota.toml ac --corner X --schematic`), and the second beside the extracted figures of the `make signoff` run of the committed sizing on this machine, which ended in SIGNOFF PASS. `python3 scripts/sizing_table.py` wrote it after that run.
+The sizing file holds two sets of predictions: [schematic] leaves the wiring out and [predicted] adds it, and the tool holds its constraints on the second. The table sets the first beside the schematic simulation of the ac and op benches (`signoff sim signoff/pcf_ota.toml ac --corner X --schematic`), and the second beside the extracted figures of the `make signoff` run of the committed sizing on this machine at commit 7683d4c, which ended in SIGNOFF PASS. `python3 scripts/sizing_table.py` wrote it after that run.
 
 | corner | figure | predicted without wiring | schematic | predicted with wiring | extracted |
 |---|---|---|---|---|---|

@@ -10,7 +10,7 @@ It prints a table and the ratios of this tree to the base, and exits with 1 when
 
 ## Results
 
-The run below compared the block modules and the memory-mapped tables (this tree, before its commit) with main at 73a889a, on the tables that `make tables` wrote at commit 01ba3b9. Both sizings ran on core 3, one after the other, while a cProfile run of the same sizing used core 5 of the eight.
+The run below compared the block modules and the memory-mapped tables (this tree, committed afterwards as 7683d4c) with main at 73a889a, on the tables that `make tables` wrote at commit 01ba3b9. Both sizings ran on core 3, one after the other, while a cProfile run of the same sizing used core 5 of the eight.
 
 | block | tree | wall (s) | CPU (s) | peak (MB) | candidates | gate and capacitor area (um2) |
 |---|---|---|---|---|---|---|

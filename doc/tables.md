@@ -77,7 +77,7 @@ A table file must not be rewritten in place while a run has it mapped. `boxsizer
 
 The times and memory are printed by `boxsizer tables` for each corner, and the memory is the peak resident size of the ngspice process. The Python process that folds the raw files peaked at 628 MB. Each table set takes 158 MB in build/tables, 1.4 GB in all. The tt table set came out identical byte for byte from three independent builds (md5sum of tt_27.npz).
 
-A process that reads all nine sets and looks up both devices at every corner peaked at 814 MB resident (`ru_maxrss`), where converting every set to double precision had taken 7.8 GB. A mapped page counts as resident only once a lookup has touched it, and touching every node of every set raised the peak to 1578 MB.
+A process that reads all nine sets and looks up both devices at every corner peaked at 814 MB resident (`ru_maxrss`), where converting every set to double precision had taken 7.8 GB. These figures come from a script that was run once on build/tables while the mapped tables were written (commit 7683d4c) and is not committed. A whole sizing run peaks higher (the sizing benchmark gives its figure). A mapped page counts as resident only once a lookup has touched it, and touching every node of every set raised the peak to 1578 MB.
 
 ## Agreement with a direct operating point
 
