@@ -9,6 +9,8 @@ export PDK_ROOT PDK
 
 BUILD := build/pcf_ota
 DESIGN := designs/pcf_ota
+BUFFER_BUILD := build/classab_buffer
+BUFFER := designs/classab_buffer
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -45,42 +47,50 @@ $(BUILD)/sizing.toml: $(DESIGN)/spec.toml build/tables/index.toml $(SOURCES) sig
 	$(PYTHON) -m boxsizer.cli size $(DESIGN)/spec.toml -o $@
 
 # Schematic from the sizing file, written into the build beside a copy of the
-# symbol, so that signoff can compare it with the committed view
-schematic: $(BUILD)/pcf_ota.sch
+# symbol, so that signoff can compare it with the committed view, and its netlist
+# as a subcircuit of the block's name. $(1) is the block, $(2) its build folder.
+#
+# The netlist rule pins the kit, because a PDK variable left in the environment
+# by another flow would otherwise select that kit's xschemrc. It creates the user
+# folder first, because xschem can exit 1 without a netlist when HOME has no
+# .xschem. xschem can also exit 0 without writing a netlist or with symbols
+# missing, so the file is checked afterwards. top_is_subckt writes the top level
+# as a .subckt in the pin order of the block's symbol.
+define block_views
+$(2)/$(1).sch: designs/$(1)/sizing.toml designs/$(1)/$(1).sym $$(SOURCES) build/.installed
+	mkdir -p $(2)
+	$$(PYTHON) -m boxsizer.cli schematic designs/$(1)/sizing.toml -o $$@
+	cp designs/$(1)/$(1).sym $(2)/$(1).sym
 
-$(BUILD)/pcf_ota.sch: $(DESIGN)/sizing.toml $(DESIGN)/pcf_ota.sym $(SOURCES) build/.installed
-	mkdir -p $(BUILD)
-	$(PYTHON) -m boxsizer.cli schematic $(DESIGN)/sizing.toml -o $@
-	cp $(DESIGN)/pcf_ota.sym $(BUILD)/pcf_ota.sym
+$(2)/$(1).spice: PDK := ihp-sg13g2
+$(2)/$(1).spice: XSCHEMRC := $$(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+$(2)/$(1).spice: $(2)/$(1).sch
+	mkdir -p $(2) $$$$HOME/.xschem
+	rm -f $$@
+	xschem -n -s -q -x --rcfile $$(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $$(abspath $(2)) -N $(1).spice $(2)/$(1).sch < /dev/null > $(2)/netlist.log 2>&1 || { tail -n 30 $(2)/netlist.log; rm -f $$@; exit 1; }
+	@grep -q '^\.subckt $(1) ' $$@ || { echo "netlist: xschem wrote no .subckt $(1) into $$@"; tail -n 30 $(2)/netlist.log; rm -f $$@; exit 1; }
+	@! grep -q 'IS MISSING' $$@ || { grep 'IS MISSING' $$@; echo "netlist: symbols missing in $$@"; rm -f $$@; exit 1; }
+	@echo "netlist: wrote $$@"
+endef
 
-# Renew the committed views after a change of sizing
+$(eval $(call block_views,pcf_ota,$(BUILD)))
+$(eval $(call block_views,classab_buffer,$(BUFFER_BUILD)))
+
+schematic: $(BUILD)/pcf_ota.sch $(BUFFER_BUILD)/classab_buffer.sch
+
+# Renew the committed views after a change of sizing. The buffer's sizing is
+# written by hand, with its predictions by `boxsizer predict`.
 views: $(BUILD)/sizing.toml
 	cp $(BUILD)/sizing.toml $(DESIGN)/sizing.toml
-	$(MAKE) $(BUILD)/pcf_ota.sch $(BUILD)/pcf_ota.gds
+	$(MAKE) $(BUILD)/pcf_ota.sch $(BUILD)/pcf_ota.gds $(BUFFER_BUILD)/classab_buffer.sch
 	cp $(BUILD)/pcf_ota.sch $(DESIGN)/pcf_ota.sch
 	cp $(BUILD)/pcf_ota.lef $(DESIGN)/pcf_ota.lef
 	$(MAKE) $(BUILD)/pcf_ota.va
 	cp $(BUILD)/pcf_ota.va $(DESIGN)/pcf_ota.va
+	cp $(BUFFER_BUILD)/classab_buffer.sch $(BUFFER)/classab_buffer.sch
 
-# netlist of the schematic as the subcircuit pcf_ota
-netlist: $(BUILD)/pcf_ota.spice
-
-# Pin the kit for this rule, because a PDK variable left in the environment
-# by another flow would otherwise select that kit's xschemrc.
-$(BUILD)/pcf_ota.spice: PDK := ihp-sg13g2
-$(BUILD)/pcf_ota.spice: XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-
-# Create the user folder first, because xschem can exit 1 without a netlist
-# when HOME has no .xschem. It can also exit 0 without writing a netlist or
-# with symbols missing, so the file is checked afterwards. top_is_subckt
-# writes the top level as a .subckt in the pin order of pcf_ota.sym.
-$(BUILD)/pcf_ota.spice: $(BUILD)/pcf_ota.sch
-	mkdir -p $(BUILD) $$HOME/.xschem
-	rm -f $@
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(BUILD)) -N pcf_ota.spice $(BUILD)/pcf_ota.sch < /dev/null > $(BUILD)/netlist.log 2>&1 || { tail -n 30 $(BUILD)/netlist.log; rm -f $@; exit 1; }
-	@grep -q '^\.subckt pcf_ota ' $@ || { echo "netlist: xschem wrote no .subckt pcf_ota into $@"; tail -n 30 $(BUILD)/netlist.log; rm -f $@; exit 1; }
-	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; echo "netlist: symbols missing in $@"; rm -f $@; exit 1; }
-	@echo "netlist: wrote $@"
+# netlists of the schematics, each a subcircuit of its block's name
+netlist: $(BUILD)/pcf_ota.spice $(BUFFER_BUILD)/classab_buffer.spice
 
 # layout
 layout: $(BUILD)/pcf_ota.gds
@@ -123,9 +133,10 @@ area: $(BUILD)/pcf_ota.spice $(BUILD)/pcf_ota.gds
 
 signoff: netlist layout model
 	signoff run signoff/pcf_ota.toml
+	signoff run signoff/classab_buffer.toml
 
-test: build/.installed build/tables/index.toml $(BUILD)/pcf_ota.spice $(BUILD)/pcf_ota.gds $(BUILD)/pcf_ota.osdi
+test: build/.installed build/tables/index.toml $(BUILD)/pcf_ota.spice $(BUFFER_BUILD)/classab_buffer.spice $(BUILD)/pcf_ota.gds $(BUILD)/pcf_ota.osdi
 	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build/pcf_ota build/signoff build/tables
+	rm -rf build/pcf_ota build/classab_buffer build/signoff build/tables

@@ -100,6 +100,21 @@ def run_verilog_a(arguments):
     print(f"boxsizer: wrote {output}")
 
 
+def run_predict(arguments):
+    path = Path(arguments.sizing)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise sizing.SizingError(path, "", "no such sizing file") from None
+    cell = sizing.parse(tomllib.loads(text), path).cell
+    block = blocks.load(cell, parts=("sized_text",))
+    config = arguments.config or Path("signoff") / f"{cell}.toml"
+    command = f"boxsizer predict {schematic.source_name(path)}"
+    written = block.sized_text(path, text, config, arguments.tables, command)
+    write_atomically(path, written)
+    print(f"boxsizer: wrote the predictions into {path}")
+
+
 def run_osdi(arguments):
     output = arguments.output or Path(arguments.source).with_suffix(".osdi")
     message = openvaf.compile_model(arguments.source, output)
@@ -177,6 +192,13 @@ def parser():
     command.add_argument("--spec", type=Path, help="the tool's input that names the tables (default: spec.toml beside the sizing file)")
     command.add_argument("-o", "--output", type=Path, help="model to write (default: build/BLOCK/BLOCK.va)")
     command.set_defaults(run=run_verilog_a)
+
+    # predict
+    command = commands.add_parser("predict", help="write the predicted quiescent point of every corner into a sizing file")
+    command.add_argument("sizing", help="sizing file, for example designs/BLOCK/sizing.toml")
+    command.add_argument("--config", type=Path, help="signoff configuration whose corners to predict (default: signoff/BLOCK.toml)")
+    command.add_argument("--tables", type=Path, default=Path("build/tables"), help="device tables (default: build/tables)")
+    command.set_defaults(run=run_predict)
 
     # osdi
     command = commands.add_parser("osdi", help="compile a Verilog-A model with OpenVAF")

@@ -198,14 +198,20 @@ def _group(table, name, model, devices, path):
 
 
 def _check_mirrors(sizing, path):
-    reference = sizing.topology.REFERENCE
-    ref = sizing.groups[reference]
-    for name, current in sizing.topology.MIRRORS.items():
+    """Each mirror output copies its reference diode: REFERENCE, which carries the bias current, or a
+    diode of MIRROR_REFERENCES, which carries the current that REFERENCE_CURRENTS names."""
+    topology = sizing.topology
+    others = getattr(topology, "MIRROR_REFERENCES", {})
+    fed = getattr(topology, "REFERENCE_CURRENTS", {})
+    for name, current in topology.MIRRORS.items():
+        reference = others.get(name, topology.REFERENCE)
+        ref = sizing.groups[reference]
         group = sizing.groups[name]
         if abs(group.l_um - ref.l_um) > 1e-9 or abs(group.finger_width_um - ref.finger_width_um) > 1e-9:
             raise SizingError(path, f"group.{name}", f"a mirror output must have the length and finger width of group.{reference}")
         ratio = group.fingers / ref.fingers
-        expected = sizing.ibias_ua * ratio
+        into = sizing.currents[fed[reference]] if reference in fed else sizing.ibias_ua
+        expected = into * ratio
         if abs(sizing.currents[current] - expected) > 0.01 * expected:
             raise SizingError(path, f"currents.{current}", f"{sizing.currents[current]} uA differs from {expected:g} uA, which the mirror of {group.fingers} over {ref.fingers} fingers gives")
 

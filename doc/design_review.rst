@@ -16,7 +16,10 @@ Row 14 was found by a random draw of small-signal sets after the population
 form of the loop figures had landed, and its figures come from that draw.
 Row 15 is finding 21 of the fourth review in *Design review of the
 architecture*, and rows 16 and 17 are finding 14 of its third review and
-finding 20 of its fourth.
+finding 20 of its fourth. Rows 18 and 19 are findings 13 and 15 of its third
+review, and rows 20 to 23 are findings 17, 18, 19 and 22 of its fourth; they
+belong to the buffer classab_buffer, whose runs are ``signoff run
+signoff/classab_buffer.toml``, on the schematic until the buffer has a layout.
 Figures in the failing cases of rows 1 to 13 are quoted from those two
 sources and were not rerun for this table. Equation and table numbers refer to *High gain two-stage
 amplifier with positive capacitive feedback compensation*.
@@ -336,3 +339,95 @@ amplifier with positive capacitive feedback compensation*.
        kind are now looked up together and each lookup makes fewer calls.
        The one after puts the largest share in the logarithm of the
        gathered nodes.
+   * - 18
+     - The buffer's stability budget met one row at the expense of the
+       other.
+     - medium
+     - Without gm control the input gm doubles at VDD/2, where the output
+       also carries no load current, so a follower that just meets 2 MHz at
+       0.5 V loses its margin at VDD/2 and 50 pF, and one that just meets
+       50 degrees there is slow at the ends.
+     - The margin is held at VDD/2 and 50 pF with both pairs and the GBW at
+       the ends with one pair: phase_margin_loads and gbw_loads cover all
+       four loads at all three input levels. The compensation capacitors
+       go to the cascode nodes of the summing stage, which in ngspice runs
+       of the first sizing raised the least margin at ff_cold from 50.2 to
+       64.1 degrees over capacitors at the output gates.
+     - phase_margin_loads/schematic and gbw_loads/schematic in ``signoff
+       run signoff/classab_buffer.toml``: least margin 58.8 degrees
+       (ff_hot, VDD/2, 50 pF) and least GBW 2.49 MHz (ss_hot,
+       VDD - 0.5 V, 50 pF), recorded in *classab_buffer*.
+       ``tests/test_classab_benches.py`` compares the ac bench's loop gain
+       with an open-loop run at one point. The equation test of the two
+       checks against ngspice belongs to the sizing of the buffer by the
+       tool, which is not built (boxsizer:buffer_sizing in
+       signoff/pending).
+   * - 19
+     - A fault written as absolute widths loses its meaning when a block is
+       sized again.
+     - medium
+     - A patch that sets a width to an old value stops being a fault once a
+       new sizing moves that value, and a changed context line makes it
+       fail to apply.
+     - The buffer's fault is written by ``tests/faults/classab_bias.py``
+       from the committed sizing: the shortest length of the class-AB bias
+       pair, MND1 and MPD1, on the sizing's grid at which the supply that
+       boxsizer.classab predicts lies past 1.32 times the stored prediction
+       at every corner and crossing.
+     - ``tests/test_faults.py`` holds the committed patch equal to what the
+       script writes, past 1.32 at all eleven corners and one grid step
+       shorter not past it at some corner; the faults check of ``signoff
+       run signoff/classab_buffer.toml`` finds
+       quiescent_current/schematic failing with it.
+   * - 20
+     - The buffer relied on a schematic writer that took only pcf_ota.
+     - high
+     - The sizing reader, the topology and the schematic writer knew only
+       pcf_ota's device groups, so the buffer's sizing file could not be
+       read or drawn without writing its name into shared modules.
+     - The sizing reader and the schematic writer take the block named in
+       the sizing file from its package (boxsizer/blocks/classab_buffer
+       with its own topology), and mirrors may copy a second reference
+       diode, as the buffer's NMOS mirrors do.
+     - The buffer's schematic is a [[rebuilt]] item of ``signoff run
+       signoff/classab_buffer.toml``; ``tests/test_blocks.py`` holds the
+       shared modules free of block names, and ``tests/test_schematic.py``
+       holds the committed schematic current and its netlist to the
+       topology's nets.
+   * - 21
+     - The swing test could not catch a factor of 2 or a wrong sense.
+     - high
+     - The output comes within a few mV of each rail, so against 5 mV a
+       prediction of 0, 10 or -5 mV passes a bound of 50 mV.
+     - boxsizer.classab predicts high_v and low_v with each output device
+       in triode, its current extended below the tables' first VDS of
+       0.1 V as a*VDS + b*VDS^2 through the origin and the first two
+       columns.
+     - ``tests/test_classab.py`` holds the predicted swing to the swing
+       bench within 20 percent or 1 mV, whichever is larger, at tt, ss_hot
+       and ff_cold, and the extension to a direct operating point within 3
+       percent at 20, 50 and 80 mV.
+   * - 22
+     - The bias-pair fault moved the wrong current.
+     - medium
+     - iq_ratio is the whole supply over its stored prediction, so a patch
+       that raises only the output pair by 30 percent moves the supply by
+       less than 20 percent and is not caught.
+     - The fault's script holds the predicted whole supply current, divided
+       as the post script of the op bench divides it, past 1.32 times the
+       stored prediction at every corner and crossing.
+     - The fault generator's tests in ``tests/test_faults.py`` and the
+       faults check of ``signoff run signoff/classab_buffer.toml``.
+   * - 23
+     - A follower that passes every sweep can latch at a rail after
+       power-up.
+     - high
+     - A probe of this topology stayed at VDD after power-up with 0.5 V at
+       its input at ss_cold, while a DC sweep from 0 V tracked the input.
+     - start_up, a binding row of the project's own, powers the follower up
+       from 0 V in 10 us at three input levels, with and without 10 kOhm,
+       at every corner and crossing, and holds OUT within 10 mV of INP
+       20 us after the ramp.
+     - start_up/schematic in ``signoff run signoff/classab_buffer.toml``:
+       the largest error is 4.11 mV (ff_hot, VDD - 0.5 V, no load), and
+       ss_cold, the probe's corner, stays below 0.2 mV.

@@ -56,13 +56,13 @@ def test_second_block_is_sized_by_the_same_search(toy_blocks):
 
 def test_spec_without_block_is_refused(tmp_path):
     path = spec_with(tmp_path, PCF_SPEC, lambda text: text.replace('block = "pcf_ota"\n', ""))
-    with pytest.raises(optimize.SpecError, match=r"block: no block is named; the tool knows pcf_ota"):
+    with pytest.raises(optimize.SpecError, match=r"block: no block is named; the tool knows classab_buffer, pcf_ota"):
         optimize.load_spec(path)
 
 
 def test_unknown_block_is_refused(tmp_path):
     path = spec_with(tmp_path, PCF_SPEC, lambda text: text.replace('block = "pcf_ota"', 'block = "noblock"'))
-    with pytest.raises(optimize.SpecError, match=r"block: 'noblock' is no block of the tool, which knows pcf_ota"):
+    with pytest.raises(optimize.SpecError, match=r"block: 'noblock' is no block of the tool, which knows classab_buffer, pcf_ota"):
         optimize.load_spec(path)
 
 
@@ -238,3 +238,12 @@ def test_datasheet_of_a_block_without_its_rows_is_refused(monkeypatch):
     cases = ROOT / "tests" / "cases" / "datasheet"
     with pytest.raises(datasheet.DatasheetError, match=r"the topology of pcf_ota lacks GAIN_ROW"):
         datasheet.build(cases / "run", cases / "pcf_ota.toml")
+
+
+@pytest.mark.parametrize("module", ["optimize", "sizing", "schematic", "layout", "datasheet", "area", "cli", "tables",
+                                    "ngspice", "openvaf", "plot"])
+def test_shared_modules_name_no_block(module):
+    """The modules that every block goes through take each block from its package, by the name in its files."""
+    text = (ROOT / "boxsizer" / f"{module}.py").read_text()
+    for name in blocks.names():
+        assert name not in text, f"boxsizer/{module}.py names {name}"

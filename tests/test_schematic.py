@@ -295,3 +295,27 @@ def test_failed_run_keeps_the_previous_schematic(tmp_path):
     assert result.returncode == 2
     assert output.read_text() == "previous\n"
     assert sorted(item.name for item in tmp_path.iterdir()) == ["pcf_ota.sch", "sizing.toml"]
+
+
+def test_committed_buffer_schematic_is_current(tmp_path):
+    fresh = tmp_path / "classab_buffer.sch"
+    result = run_cli("schematic", "designs/classab_buffer/sizing.toml", "-o", fresh)
+    assert result.returncode == 0, result.stderr
+    assert fresh.read_bytes() == (REPO / "designs" / "classab_buffer" / "classab_buffer.sch").read_bytes(), (
+        "designs/classab_buffer/classab_buffer.sch is stale, rerun: boxsizer schematic designs/classab_buffer/sizing.toml"
+    )
+
+
+def test_buffer_netlist_holds_every_device_of_the_topology():
+    """The netlist that xschem writes from the buffer's schematic names each transistor and capacitor once,
+    on the nets of the topology."""
+    from boxsizer.blocks.classab_buffer import topology as buffer
+    netlist = REPO / "build" / "classab_buffer" / "classab_buffer.spice"
+    if not netlist.is_file():
+        pytest.skip("make netlist writes build/classab_buffer/classab_buffer.spice")
+    lines = {line.split()[0]: line.split() for line in netlist.read_text().splitlines() if line.startswith("X")}
+    assert sorted(lines) == sorted(f"X{name}" for name in list(buffer.TRANSISTORS) + list(buffer.CAPACITORS))
+    for name, nets in buffer.TRANSISTORS.items():
+        assert lines[f"X{name}"][1:5] == list(nets), name
+    for name, nets in buffer.CAPACITORS.items():
+        assert lines[f"X{name}"][1:3] == list(nets), name

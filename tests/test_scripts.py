@@ -66,3 +66,59 @@ def test_sizing_table_reads_the_bench_lines(tmp_path, monkeypatch):
     assert found["5p"]["pm_deg"] == 61.97 and found["10p"]["gbw_mhz"] == 27.1
     with pytest.raises(SystemExit, match="printed no figures"):
         sizing_table.simulate("op", "tt")
+
+
+# classab_table.py
+
+def classab_tables():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import classab_table
+    return classab_table
+
+
+@pytest.mark.parametrize("first, second", [(61.5, 70.0), (70.0, 61.5)])
+def test_classab_least_margin_in_either_order(first, second):
+    table = classab_tables()
+    values = {"tt cload=50p inlevel=0": first, "tt cload=2p inlevel=1": second, "ss_hot cload=2p inlevel=1": 40.0}
+    value, where = table.extreme(values, "tt")
+    assert value == 61.5
+    assert where == ("cload=50p inlevel=0" if first == 61.5 else "cload=2p inlevel=1")
+
+
+@pytest.mark.parametrize("first, second", [(4.1, 0.2), (0.2, 4.1)])
+def test_classab_greatest_start_up_error_in_either_order(first, second):
+    table = classab_tables()
+    values = {"ff_hot inlevel=1 rload=1e12": first, "ff_hot inlevel=-1 rload=1e4": second}
+    assert table.extreme(values, "ff_hot", greatest=True)[0] == 4.1
+
+
+def test_classab_tied_values_take_the_first_conditions():
+    table = classab_tables()
+    values = {"tt cload=50p inlevel=0": 60.0, "tt cload=20p inlevel=0": 60.0}
+    assert table.extreme(values, "tt") == (60.0, "cload=20p inlevel=0")
+
+
+def run_classab_table(tmp_path, rows, sizing_text='[predicted.tt]\nsupply_ua = 1.0\n'):
+    folder = tmp_path / "build" / "signoff" / "classab_buffer" / "spec"
+    folder.mkdir(parents=True)
+    if rows is not None:
+        (folder / "values.csv").write_text(HEADER + "".join(rows))
+    (tmp_path / "designs" / "classab_buffer").mkdir(parents=True)
+    (tmp_path / "designs" / "classab_buffer" / "sizing.toml").write_text(sizing_text)
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "classab_table.py")], cwd=tmp_path,
+                          capture_output=True, text=True)
+
+
+def test_classab_table_fails_on_missing_values(tmp_path):
+    done = run_classab_table(tmp_path, None)
+    assert done.returncode == 1 and "does not exist; run signoff first" in done.stderr
+
+
+def test_classab_table_fails_on_a_garbled_value(tmp_path):
+    done = run_classab_table(tmp_path, ["iq,tt,lots,uA,schematic\n"])
+    assert done.returncode == 1 and "'lots' is not a number" in done.stderr
+
+
+def test_classab_table_fails_on_a_missing_row(tmp_path):
+    done = run_classab_table(tmp_path, ["iq,tt,181.0,uA,schematic\n"])
+    assert done.returncode == 1 and "classab_table: no" in done.stderr

@@ -1,0 +1,104 @@
+# Predicted against simulated quiescent point and swing of classab_buffer, and its least
+# margin and GBW at every corner
+#
+# Prints the tables of doc/classab_buffer.md from the spec/values.csv that the last
+# `signoff run signoff/classab_buffer.toml` left and the predictions stored in
+# designs/classab_buffer/sizing.toml:
+#     python3 scripts/classab_table.py > build/classab_table.md
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+VALUES = Path("build/signoff/classab_buffer/spec/values.csv")
+SIZING = Path("designs/classab_buffer/sizing.toml")
+LEVELS = {"inlevel=-1": "0.5 V", "inlevel=0": "VDD/2", "inlevel=1": "VDD - 0.5 V"}
+
+
+class TableError(RuntimeError):
+    """A run or sizing file that can't be read, with the file named."""
+
+
+def read(values=VALUES):
+    """{row: {where: value}} from a run's values.csv."""
+    if not Path(values).is_file():
+        raise TableError(f"{values} does not exist; run signoff first")
+    found = {}
+    with Path(values).open() as stream:
+        for entry in csv.DictReader(stream):
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{values}: {entry.get('row')} at {entry.get('where')}: {entry.get('value')!r} is not a number") from None
+            found.setdefault(entry["row"], {})[entry["where"]] = value
+    return found
+
+
+def predictions(sizing=SIZING):
+    try:
+        data = tomllib.loads(Path(sizing).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{sizing}: {error}") from None
+    found = data.get("predicted")
+    if not isinstance(found, dict) or not found:
+        raise TableError(f"{sizing}: no [predicted.*] tables")
+    return found
+
+
+def at_corner(values, corner):
+    """The entries of one row at one corner, by the rest of where."""
+    return {" ".join(where.split()[1:]): value for where, value in values.items() if where.split()[0] == corner}
+
+
+def extreme(values, corner, greatest=False):
+    """(value, conditions) of the least, or greatest, entry of a row at a corner; ties go to the
+    first conditions in sorted order."""
+    entries = at_corner(values, corner)
+    if not entries:
+        raise TableError(f"no value at {corner}")
+    pick = max if greatest else min
+    best = pick(entries.values())
+    where = sorted(key for key, value in entries.items() if value == best)[0]
+    return best, where
+
+
+def conditions(where):
+    words = [LEVELS.get(word, word.replace("cload=", "")) for word in where.split()]
+    return ", ".join(words)
+
+
+def tables(found, predicted):
+    lines = ["| corner | supply predicted (uA) | supply simulated (uA) | ratio | output pair predicted (uA) | "
+             "high_v predicted (mV) | high_v simulated (mV) | low_v predicted (mV) | low_v simulated (mV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, stored in predicted.items():
+        try:
+            lines.append(f"| {corner} | {stored['supply_ua']:.1f} | {found['iq'][corner]:.1f} | "
+                         f"{found['quiescent_current'][corner]:.4f} | {stored['iq_out_ua']:.1f} | "
+                         f"{stored['high_v'] * 1e3:.2f} | {found['swing_high'][corner] * 1e3:.2f} | "
+                         f"{stored['low_v'] * 1e3:.2f} | {found['swing_low'][corner] * 1e3:.2f} |")
+        except KeyError as error:
+            raise TableError(f"no {error.args[0]} at {corner}") from None
+    lines += ["", "| corner | least margin (deg) | at | least GBW (MHz) | at | largest start-up error (mV) | at |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in predicted:
+        margin, margin_at = extreme(found["phase_margin_loads"], corner)
+        gbw, gbw_at = extreme(found["gbw_loads"], corner)
+        start, start_at = extreme(found["start_up"], corner, greatest=True)
+        lines.append(f"| {corner} | {margin:.1f} | {conditions(margin_at)} | {gbw:.2f} | {conditions(gbw_at)} | "
+                     f"{start:.2f} | {conditions(start_at).replace('rload=10000.0', '10 kOhm').replace('rload=1000000000000.0', 'no load')} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        print(tables(read(), predictions()), end="")
+    except TableError as error:
+        print(f"classab_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,11 +2,11 @@
 
 boxsizer sizes analog blocks on IHP SG13G2 for the smallest area that meets a specification, and carries each sizing through an xschem schematic, a Magic layout, extraction and sign-off. It uses the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim of the kit.
 
-The first block is pcf_ota, a fully differential two-stage amplifier with positive capacitive feedback compensation after "High gain two-stage amplifier with positive capacitive feedback compensation" (section 2.2). Its sizes come from one file, designs/pcf_ota/sizing.toml, which `boxsizer size` writes from the specification and the device tables (see doc/pcf_ota_sizing.md). The first sizing, calculated by hand, is kept as the start of the search (see doc/pcf_ota_first_sizing.md). The second block, the class-AB buffer classab_buffer, is not built yet.
+The first block is pcf_ota, a fully differential two-stage amplifier with positive capacitive feedback compensation after "High gain two-stage amplifier with positive capacitive feedback compensation" (section 2.2). Its sizes come from one file, designs/pcf_ota/sizing.toml, which `boxsizer size` writes from the specification and the device tables (see doc/pcf_ota_sizing.md). The first sizing, calculated by hand, is kept as the start of the search (see doc/pcf_ota_first_sizing.md). The second block, classab_buffer, is a unity-gain buffer with a rail-to-rail output and floating class-AB control (see doc/classab_buffer.md). Its sizing is written by hand for now (see doc/classab_buffer_first_sizing.md), with the quiescent current and swing that `boxsizer predict` stores in it, and it has no layout yet, so signoff judges it on its schematic.
 
 ## Set-up and use
 
-On a fresh machine of this kind, two commands do all set-up. The first builds pcf_ota from its sizing file and signs it off, and the second runs the tests:
+On a fresh machine of this kind, two commands do all set-up. The first builds both blocks from their sizing files and signs them off, and the second runs the tests:
 
 ```
 make signoff
@@ -26,14 +26,15 @@ The flow needs these tools on PATH, as the machine provides them: ngspice 45, xs
 | `make tables` | build/tables, the gm/ID, gds/ID and capacitance tables of both hv devices at every corner (see doc/tables.md) |
 | `make tables-check` | compares the tables with a direct ngspice operating point at every corner |
 | `make size` | build/pcf_ota/sizing.toml, the smallest-area sizing that `boxsizer size designs/pcf_ota/spec.toml` finds from the tables (see doc/pcf_ota_sizing.md) |
-| `make schematic` | build/pcf_ota/pcf_ota.sch, from the sizing file by `boxsizer schematic` |
-| `make netlist` | build/pcf_ota/pcf_ota.spice, the subcircuit that xschem writes with the kit's xschemrc |
+| `make schematic` | build/pcf_ota/pcf_ota.sch and build/classab_buffer/classab_buffer.sch, from the sizing files by `boxsizer schematic` |
+| `make netlist` | build/pcf_ota/pcf_ota.spice and build/classab_buffer/classab_buffer.spice, the subcircuits that xschem writes with the kit's xschemrc |
+| `python3 -m boxsizer.cli predict designs/classab_buffer/sizing.toml` | the buffer's predicted quiescent current and swing at every corner and crossing, written into its sizing file (never run by the build, see doc/classab_buffer.md) |
 | `make layout` | build/pcf_ota/pcf_ota.gds and pcf_ota.lef, drawn by designs/pcf_ota/layout.tcl in Magic from the parameters that `boxsizer layout-tcl` writes |
 | `make area` | nothing, it prints the predicted gate, dummy, capacitor and outline area of the committed sizing next to those of build/pcf_ota/pcf_ota.gds, and the fill (see doc/area_report.md) |
 | `make checks` | nothing, it runs the project's own layout checks in layout_checks/ on build/pcf_ota/pcf_ota.gds |
 | `make model` | build/pcf_ota/pcf_ota.va, the Verilog-A model of the committed sizing at tt that `boxsizer verilog-a` writes, and pcf_ota.osdi, compiled from it by OpenVAF (see doc/pcf_ota_model.md) |
-| `make views` | copies the new sizing into designs/pcf_ota and renews the committed schematic, LEF and Verilog-A model from it |
-| `make signoff` | `signoff run signoff/pcf_ota.toml` |
+| `make views` | copies the new sizing into designs/pcf_ota and renews the committed schematic, LEF and Verilog-A model from it, and the buffer's committed schematic |
+| `make signoff` | `signoff run signoff/pcf_ota.toml`, then `signoff run signoff/classab_buffer.toml` |
 | `python3 -m boxsizer.cli datasheet build/signoff/pcf_ota -o build/pcf_ota/pcf_ota_datasheet.md` | the datasheet of pcf_ota from the last signoff run (CI writes it after its own run, and doc/pcf_ota_datasheet.md is a committed copy from a named run) |
 
 The schematic and layout are drawn from the committed sizing, designs/pcf_ota/sizing.toml. The committed sizing, schematic, LEF and Verilog-A model must equal the ones built from source, and signoff checks that they do. After you change the specification, the tables or the tool, run `make views` and commit the result.
@@ -48,6 +49,7 @@ The tool sizes any block that has a package of its own under boxsizer/blocks. Th
 | VARIABLES, GUARD and read_settings | reading the tool's input |
 | decode, layout_constraints, evaluate_corner and grid_steps | the search, which evaluates a whole population at one corner at a time |
 | sizing_text and without_wiring | the sizing file with its predictions |
+| sized_text (classab_buffer) | `boxsizer predict`, which writes the stored predictions into a sizing file |
 
 doc/sizing_benchmark.md gives the time and memory of a sizing run on one core.
 
@@ -65,18 +67,20 @@ A rule class without a wide line in the cell is reported as none found. The test
 
 ## Specification
 
-The specification is signoff/pcf_ota.limits.toml, a copy of the locked file, which signoff/pcf_ota.toml includes. Its corners, binding rows and stretch rows are read there. signoff/pcf_ota.toml adds six corner crossings (slow and cold, fast and hot at 3.0 V, slow transistors with bcs capacitors, fast transistors with wcs capacitors, and each skewed corner at the other temperature), at which every row without a corner list of its own must hold as well.
+The specification of each block is signoff/BLOCK.limits.toml, a copy of the locked file, which signoff/BLOCK.toml includes. Its corners, binding rows and stretch rows are read there. signoff/pcf_ota.toml and signoff/classab_buffer.toml add the same six corner crossings (slow and cold, fast and hot at 3.0 V, slow transistors with bcs capacitors, fast transistors with wcs capacitors, and each skewed corner at the other temperature), at which every row without a corner list of its own must hold as well. signoff/classab_buffer.toml also adds binding rows of the project's own for the buffer: phase_margin_loads, gbw_loads, iq_max and start_up.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| boxsizer/ | the Python package and the `boxsizer` command, which know no block by name |
+| boxsizer/ | the Python package and the `boxsizer` command; the modules that every block goes through know no block by name, and pcf.py and classab.py are the equations and DC model of one block each |
 | boxsizer/blocks/ | one package for each block: its topology, operating point, constraints, sizing-file text and views |
 | designs/pcf_ota/ | sizing file, generated schematic, symbol, layout script, LEF and Verilog-A model |
+| designs/classab_buffer/ | sizing file with its stored predictions, generated schematic and symbol |
 | scripts/ | report scripts that write the result tables of the notes in doc |
 | layout_checks/ | KLayout Python scripts for the guard rings, LU.b and the spacing beside wide metal |
 | benches/pcf_ota/ | ngspice benches that signoff runs, and the bench of the Verilog-A model with the netlist that wraps it |
+| benches/classab_buffer/ | ngspice benches of the buffer wired as a follower, and the post script of its op bench |
 | benches/devices/ | operating-point decks behind the hand sizing |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | unit tests, test cases written here (tests/cases) and fault patches (tests/faults) |
