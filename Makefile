@@ -40,11 +40,15 @@ tables-check: build/tables/index.toml
 
 # Smallest-area sizing from the specification and the tables. The schematic and
 # layout are drawn from the committed sizing, which signoff holds to this one.
-size: $(BUILD)/sizing.toml
+size: $(BUILD)/sizing.toml $(BUFFER_BUILD)/sizing.toml
 
 $(BUILD)/sizing.toml: $(DESIGN)/spec.toml build/tables/index.toml $(SOURCES) signoff/pcf_ota.limits.toml signoff/pcf_ota.toml $(DESIGN)/layout.tcl
 	mkdir -p $(BUILD)
 	$(PYTHON) -m boxsizer.cli size $(DESIGN)/spec.toml -o $@
+
+$(BUFFER_BUILD)/sizing.toml: $(BUFFER)/spec.toml build/tables/index.toml $(SOURCES) signoff/classab_buffer.limits.toml signoff/classab_buffer.toml
+	mkdir -p $(BUFFER_BUILD)
+	$(PYTHON) -m boxsizer.cli size $(BUFFER)/spec.toml -o $@
 
 # Schematic from the sizing file, written into the build beside a copy of the
 # symbol, so that signoff can compare it with the committed view, and its netlist
@@ -78,10 +82,10 @@ $(eval $(call block_views,classab_buffer,$(BUFFER_BUILD)))
 
 schematic: $(BUILD)/pcf_ota.sch $(BUFFER_BUILD)/classab_buffer.sch
 
-# Renew the committed views after a change of sizing. The buffer's sizing is
-# written by hand, with its predictions by `boxsizer predict`.
-views: $(BUILD)/sizing.toml
+# Renew the committed views after a change of sizing
+views: $(BUILD)/sizing.toml $(BUFFER_BUILD)/sizing.toml
 	cp $(BUILD)/sizing.toml $(DESIGN)/sizing.toml
+	cp $(BUFFER_BUILD)/sizing.toml $(BUFFER)/sizing.toml
 	$(MAKE) $(BUILD)/pcf_ota.sch $(BUILD)/pcf_ota.gds $(BUFFER_BUILD)/classab_buffer.sch
 	cp $(BUILD)/pcf_ota.sch $(DESIGN)/pcf_ota.sch
 	cp $(BUILD)/pcf_ota.lef $(DESIGN)/pcf_ota.lef
@@ -131,7 +135,7 @@ checks: $(BUILD)/pcf_ota.gds
 area: $(BUILD)/pcf_ota.spice $(BUILD)/pcf_ota.gds
 	$(PYTHON) -m boxsizer.cli area pcf_ota
 
-signoff: netlist layout model
+signoff: size netlist layout model
 	signoff run signoff/pcf_ota.toml
 	signoff run signoff/classab_buffer.toml
 

@@ -10,8 +10,10 @@ from .blocks import BlockError
 
 LOAD_OHM = 10e3
 SWEEPS = 3
-BISECTIONS = 32
-TAIL_BISECTIONS = 24
+CASCODE_ITERATIONS = 4
+LEFT_ITERATIONS = 3
+BISECTIONS = 22
+TAIL_BISECTIONS = 14
 
 CELL = "classab_buffer"
 PREDICTED = ("iq_out_ua", "supply_ua", "high_v", "low_v")
@@ -42,18 +44,25 @@ class Prediction:
 
 
 class Group:
-    """One device of a sized group at one corner, its current and gate voltage from the tables."""
+    """One device of a sized group at one corner, its current and gate voltage from the tables.
 
-    def __init__(self, table_set, corner, group):
+    checked refuses fingers outside the tables' width correction; unchecked, as in the search,
+    they are looked up at the nearest width that the tables hold, and the search's own
+    constraint on the finger width holds them in.
+    """
+
+    def __init__(self, table_set, corner, group, checked=True):
         self.name = group.name
         self.device = tables.Device(table_set, group.model, corner)
         self.w, self.l, self.finger = group.w_um, group.l_um, group.finger_width_um
-        inverse = 1 / np.asarray(self.finger, dtype=float)
         low, high = self.device.inverse_fingers[0], self.device.inverse_fingers[-1]
-        if np.any((inverse < low * (1 - 1e-9)) | (inverse > high * (1 + 1e-9))):
-            finger = np.asarray(self.finger, dtype=float).flat[int(np.argmax((inverse < low * (1 - 1e-9)) | (inverse > high * (1 + 1e-9))))]
+        inverse = 1 / np.asarray(self.finger, dtype=float)
+        outside = (inverse < low * (1 - 1e-9)) | (inverse > high * (1 + 1e-9))
+        if checked and np.any(outside):
+            finger = np.asarray(self.finger, dtype=float).flat[int(np.argmax(outside))]
             raise PredictError(f"group.{group.name}: fingers of {finger:g} um lie outside the tables' "
-                               f"{1 / self.device.inverse_fingers[-1]:g} to {1 / self.device.inverse_fingers[0]:g} um")
+                               f"{1 / high:g} to {1 / low:g} um")
+        self.finger = 1 / np.clip(inverse, low, high)
 
     def current(self, vgs, vds, vsb):
         """Drain current in A. Below the tables' first VDS the triode current is extended as
@@ -88,7 +97,7 @@ class Group:
     def diode(self, current, vsb=0.0):
         """Gate-drain voltage of the device connected as a diode."""
         voltage = 1.0
-        for _ in range(4):
+        for _ in range(3):
             voltage = self.vgs(current, voltage, vsb)
         return voltage
 
@@ -106,7 +115,9 @@ def bisect(function, low, high, count=BISECTIONS):
 @dataclass
 class OperatingPoint:
     """The buffer's DC point at one input level: node voltages in V, branch currents in A, and the
-    bias of one device of each group as (vgs, vds, vsb, id), magnitudes, as numbers or arrays."""
+    bias of one device of each group as (vgs, vds, vsb, id), magnitudes, as numbers or arrays.
+    instances holds the same for the devices of the left branch, whose bias differs from the
+    device of their group that devices holds."""
 
     nodes: dict
     currents: dict
@@ -114,6 +125,12 @@ class OperatingPoint:
     supply: object
     iq_p: object
     iq_n: object
+    instances: dict = field(default_factory=dict)
+
+
+def group_of(topology, device):
+    """The group of the topology that holds a device."""
+    return next(group for group, (_, devices) in topology.GROUPS.items() if device in devices)
 
 
 def mirror_guesses(groups, ibias, topology):
@@ -173,8 +190,9 @@ def operating_point(g, ibias, vdd, vin, load_a, guesses):
         # Summing stage: the branch current below, the mirror on top, and the cascode sources
         branch = current["sink"] - i_p
         top = branch + i_n
-        fp = vcp + g["pcas"].vgs(branch, 0.5, vdd - fp)
-        fn = vcn - g["ncas"].vgs(branch, 0.5, fn)
+        for _ in range(CASCODE_ITERATIONS):
+            fp = vcp + g["pcas"].vgs(branch, 0.5, vdd - fp)
+            fn = vcn - g["ncas"].vgs(branch, 0.5, fn)
 
     # Both translinear loops: the class-AB pair shares the branch current. The output device
     # that carries less is the unknown, and the other carries the load current more.
@@ -195,20 +213,30 @@ def operating_point(g, ibias, vdd, vin, load_a, guesses):
     gn, gp = gates(small)
     i_abn = g["abn"].current(vabn - gn, gp - gn, gn)
 
-    # The left branch: M5 at its current sets X1, and its floating source sets X2
-    x1 = vdd - g["top"].vgs(top, vdd - fp, 0.0)
+    # The cascodes' sources again, each cascode now at the VDS that the output gates leave it
+    for _ in range(CASCODE_ITERATIONS):
+        fp = vcp + g["pcas"].vgs(branch, fp - gp, vdd - fp)
+        fn = vcn - g["ncas"].vgs(branch, gn - fn, fn)
 
-    def float_excess(x2):
-        return branch - g["abn"].current(vabn - x2, x1 - x2, x2) - g["abp"].current(x1 - vabp, x1 - x2, vdd - x1)
+    # The left branch: M5 at its current sets X1, its floating source sets X2, and its cascodes'
+    # sources FP1 and FN1 follow from their own VDS, which differ from those of the right branch
+    fp1, fn1 = fp, fn
+    for _ in range(LEFT_ITERATIONS):
+        x1 = vdd - g["top"].vgs(top, vdd - fp1, 0.0)
 
-    x2 = bisect(float_excess, 0.0, x1, TAIL_BISECTIONS)
+        def float_excess(x2):
+            return branch - g["abn"].current(vabn - x2, x1 - x2, x2) - g["abp"].current(x1 - vabp, x1 - x2, vdd - x1)
+
+        x2 = bisect(float_excess, 0.0, x1, TAIL_BISECTIONS)
+        fp1 = vcp + g["pcas"].vgs(branch, fp1 - x1, vdd - fp1)
+        fn1 = vcn - g["ncas"].vgs(branch, x2 - fn1, fn1)
 
     # The whole supply: every branch that a PMOS draws from VDD
     supply = (ibias + current["nfeed"] + current["vcnfeed"] + current["tailp"] + 2 * top + current["abfeed"]
               + current["vcpsink"] + current["absink"] + iq_p)
 
     nodes = dict(NB=nb, VCN=vcn, VCP=vcp, ND=nd, VABN=vabn, PD=pd, VABP=vabp, TAILN=tailn, TAILP=tailp,
-                 FP=fp, FN=fn, GN=gn, GP=gp, X1=x1, X2=x2, REF=vdd - v_ref, OUT=vout)
+                 FP=fp, FN=fn, FP1=fp1, FN1=fn1, GN=gn, GP=gp, X1=x1, X2=x2, REF=vdd - v_ref, OUT=vout)
     currents = dict(current, branch=branch, top=top, abn=i_abn, abp=branch - i_abn, pair_n=i_n, pair_p=i_p)
 
     # One device of each group: VGS, VDS, VSB and its current, all as magnitudes
@@ -228,7 +256,13 @@ def operating_point(g, ibias, vdd, vin, load_a, guesses):
         "dp2": (pd - vabp, pd - vabp, vdd - pd, current["absink"]), "dp1": (vdd - pd, vdd - pd, 0.0, current["absink"]),
         "outp": (vdd - gp, vdd - vout, 0.0, iq_p), "outn": (gn, vout, 0.0, iq_n),
     }
-    return OperatingPoint(nodes, currents, devices, supply, iq_p, iq_n)
+    # The devices of the left branch whose bias differs from the one of their group above
+    i_mnf = g["abn"].current(vabn - x2, x1 - x2, x2)
+    instances = {
+        "M7": (fp1 - vcp, fp1 - x1, vdd - fp1, branch), "M11": (vcn - fn1, x2 - fn1, fn1, branch),
+        "MPF": (x1 - vabp, x1 - x2, vdd - x1, branch - i_mnf), "MNF": (vabn - x2, x1 - x2, x2, i_mnf),
+    }
+    return OperatingPoint(nodes, currents, devices, supply, iq_p, iq_n, instances)
 
 
 def swing(g, point, guesses, vdd):

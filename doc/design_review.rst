@@ -354,14 +354,17 @@ amplifier with positive capacitive feedback compensation*.
        of the first sizing raised the least margin at ff_cold from 50.2 to
        64.1 degrees over capacitors at the output gates.
      - phase_margin_loads/schematic and gbw_loads/schematic in ``signoff
-       run signoff/classab_buffer.toml``: least margin 58.8 degrees
-       (ff_hot, VDD/2, 50 pF) and least GBW 2.49 MHz (ss_hot,
-       VDD - 0.5 V, 50 pF), recorded in *classab_buffer*.
+       run signoff/classab_buffer.toml``, with the figures of the generated
+       sizing recorded in *classab_buffer* (least margin and GBW at every
+       corner, beside the loop model's).
        ``tests/test_classab_benches.py`` compares the ac bench's loop gain
-       with an open-loop run at one point. The equation test of the two
-       checks against ngspice belongs to the sizing of the buffer by the
-       tool, which is not built (boxsizer:buffer_sizing in
-       signoff/pending).
+       with an open-loop run at one point. The sizing tool checks the
+       margin with both pairs and the GBW with one, at every load and input
+       level, by a loop model built from the small-signal circuit of the
+       topology; ``tests/test_classab_search.py`` holds that model to the ac
+       bench at tt, VDD/2 and 50 pF and at tt, 0.5 V and 2 pF (margin
+       within 3 degrees, GBW within 10 percent), and fails it with the
+       pairs swapped.
    * - 19
      - A fault written as absolute widths loses its meaning when a block is
        sized again.
@@ -428,6 +431,6 @@ amplifier with positive capacitive feedback compensation*.
        from 0 V in 10 us at three input levels, with and without 10 kOhm,
        at every corner and crossing, and holds OUT within 10 mV of INP
        20 us after the ramp.
-     - start_up/schematic in ``signoff run signoff/classab_buffer.toml``:
-       the largest error is 4.11 mV (ff_hot, VDD - 0.5 V, no load), and
-       ss_cold, the probe's corner, stays below 0.2 mV.
+     - start_up/schematic in ``signoff run signoff/classab_buffer.toml``
+       at the five corners and six crossings, ss_cold among them; the
+       largest error of each sizing is recorded in *classab_buffer*.

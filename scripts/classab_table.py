@@ -36,6 +36,8 @@ def read(values=VALUES):
 
 
 def predictions(sizing=SIZING):
+    """The stored predictions by corner, and the loop model's figures by corner where the sizing
+    file holds them (a generated one does, a sizing by hand does not)."""
     try:
         data = tomllib.loads(Path(sizing).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -43,7 +45,23 @@ def predictions(sizing=SIZING):
     found = data.get("predicted")
     if not isinstance(found, dict) or not found:
         raise TableError(f"{sizing}: no [predicted.*] tables")
-    return found
+    loop = {corner: values for corner, values in data.get("loop", {}).items() if isinstance(values, dict)}
+    return found, loop
+
+
+def model_extreme(values, figure):
+    """(value, conditions) of the least of one figure of the loop model at a corner, with the
+    conditions written as the run writes them."""
+    levels = {"low": "inlevel=-1", "mid": "inlevel=0", "high": "inlevel=1"}
+    entries = {}
+    for key, value in values.items():
+        if key.startswith(figure + "_"):
+            level, load = key[len(figure) + 1:].rsplit("_", 1)
+            entries[f"cload={load} {levels[level]}"] = float(value)
+    if not entries:
+        raise TableError(f"the loop model gives no {figure}")
+    best = min(entries.values())
+    return best, sorted(key for key, value in entries.items() if value == best)[0]
 
 
 def at_corner(values, corner):
@@ -68,7 +86,7 @@ def conditions(where):
     return ", ".join(words)
 
 
-def tables(found, predicted):
+def tables(found, predicted, loop=None):
     lines = ["| corner | supply predicted (uA) | supply simulated (uA) | ratio | output pair predicted (uA) | "
              "high_v predicted (mV) | high_v simulated (mV) | low_v predicted (mV) | low_v simulated (mV) |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -80,20 +98,34 @@ def tables(found, predicted):
                          f"{stored['low_v'] * 1e3:.2f} | {found['swing_low'][corner] * 1e3:.2f} |")
         except KeyError as error:
             raise TableError(f"no {error.args[0]} at {corner}") from None
-    lines += ["", "| corner | least margin (deg) | at | least GBW (MHz) | at | largest start-up error (mV) | at |",
-              "|---|---|---|---|---|---|---|"]
+    modelled = " | model (deg) | at" if loop else ""
+    modelled_gbw = " | model (MHz) | at" if loop else ""
+    lines += ["", f"| corner | least margin (deg) | at{modelled} | least GBW (MHz) | at{modelled_gbw} | "
+              "largest start-up error (mV) | at |",
+              "|---|---|---|" + ("---|---|" if loop else "") + "---|---|" + ("---|---|" if loop else "") + "---|---|"]
     for corner in predicted:
         margin, margin_at = extreme(found["phase_margin_loads"], corner)
         gbw, gbw_at = extreme(found["gbw_loads"], corner)
         start, start_at = extreme(found["start_up"], corner, greatest=True)
-        lines.append(f"| {corner} | {margin:.1f} | {conditions(margin_at)} | {gbw:.2f} | {conditions(gbw_at)} | "
-                     f"{start:.2f} | {conditions(start_at).replace('rload=10000.0', '10 kOhm').replace('rload=1000000000000.0', 'no load')} |")
+        cells = [corner, f"{margin:.1f}", conditions(margin_at)]
+        if loop:
+            if corner not in loop:
+                raise TableError(f"the sizing file has no [loop.{corner}]")
+            value, where = model_extreme(loop[corner], "pm_deg")
+            cells += [f"{value:.1f}", conditions(where)]
+        cells += [f"{gbw:.2f}", conditions(gbw_at)]
+        if loop:
+            value, where = model_extreme(loop[corner], "gbw_mhz")
+            cells += [f"{value:.2f}", conditions(where)]
+        cells += [f"{start:.2f}", conditions(start_at).replace("rload=10000.0", "10 kOhm").replace("rload=1000000000000.0", "no load")]
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
 def main():
     try:
-        print(tables(read(), predictions()), end="")
+        predicted, loop = predictions()
+        print(tables(read(), predicted, loop), end="")
     except TableError as error:
         print(f"classab_table: {error}", file=sys.stderr)
         return 1

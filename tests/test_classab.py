@@ -1,6 +1,7 @@
 # The buffer's model of its quiescent point and swing, against ngspice
 
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -75,7 +76,9 @@ def test_swing_agrees_with_the_swing_bench(loaded, table_set, name):
 def test_triode_below_the_tables_agrees_with_a_direct_operating_point(loaded, table_set, vds):
     """The extension below VDS = 0.1 V, at the gate drive of the swing, within 3 percent."""
     corner = corners()["tt"]
-    found = simulate(CASES / "triode.sp", corner, ("id_p_ua", "id_n_ua"), vgs=2.9, vds=vds)
+    p, n = loaded.groups["outp"], loaded.groups["outn"]
+    sizes = dict(w_p=f"{p.w_um}u", l_p=f"{p.l_um}u", ng_p=p.fingers, w_n=f"{n.w_um}u", l_n=f"{n.l_um}u", ng_n=n.fingers)
+    found = simulate(CASES / "triode.sp", corner, ("id_p_ua", "id_n_ua"), vgs=2.9, vds=vds, **sizes)
     for group, key in (("outp", "id_p_ua"), ("outn", "id_n_ua")):
         device = classab.Group(table_set, "tt", loaded.groups[group])
         assert device.current(2.9, vds, 0.0) * 1e6 == pytest.approx(found[key], rel=0.03), group
@@ -93,10 +96,10 @@ def test_triode_extension_meets_the_table_at_its_first_column(loaded, table_set)
 def test_prediction_follows_the_bias_pair(loaded, table_set):
     """Longer lower diodes raise the output pair's current, and shorter ones lower it."""
     base = classab.predict(loaded, table_set, "tt", 3.3).iq_out_ua
-    for length, sense in ((0.7, 1), (0.45, -1)):
+    for scale, sense in ((1.4, 1), (0.8, -1)):
         changed = sizing.load(SIZING)
         for name in ("dn1", "dp1"):
-            changed.groups[name].l_um = length
+            changed.groups[name].l_um = max(scale * loaded.groups[name].l_um, sizing.MIN_LENGTH_UM[changed.groups[name].model])
         moved = classab.predict(changed, table_set, "tt", 3.3).iq_out_ua
         assert sense * (moved - base) > 0.05 * base
 
@@ -115,7 +118,7 @@ def test_stored_predictions_are_what_the_model_gives(loaded, table_set):
 def test_a_finger_outside_the_tables_is_refused(loaded, table_set):
     changed = sizing.load(SIZING)
     changed.groups["dn1"].fingers = 12
-    with pytest.raises(classab.PredictError, match=r"group.dn1: fingers of 0.2 um lie outside the tables"):
+    with pytest.raises(classab.PredictError, match=r"group.dn1: fingers of [0-9.]+ um lie outside the tables"):
         classab.predict(changed, table_set, "tt", 3.3)
 
 
@@ -141,7 +144,8 @@ def test_predictions_without_their_heading_are_refused():
 
 def test_predict_leaves_a_garbled_sizing_file_as_it_was(tmp_path, capsys):
     path = tmp_path / "sizing.toml"
-    text = SIZING.read_text().replace("w_um = 48.0", "w_um = 'wide'")
+    head, tail = SIZING.read_text().split("[group.outn]")
+    text = head + "[group.outn]" + re.sub(r"w_um = [0-9.]+", "w_um = 'wide'", tail, count=1)
     path.write_text(text)
     assert cli.main(["predict", str(path)]) == 2
     assert "group.outn.w_um: 'wide' is not a number" in capsys.readouterr().err
@@ -161,3 +165,19 @@ def test_predict_names_missing_tables_and_leaves_the_file(tmp_path, capsys):
     assert cli.main(["predict", str(path), "--config", str(CONFIG), "--tables", str(tmp_path / "none")]) == 2
     assert "no such file; run `make tables` first" in capsys.readouterr().err
     assert path.read_text() == before
+
+
+@needs_build
+@pytest.mark.parametrize("name", ("tt", "ff_hot"))
+def test_every_bias_of_the_operating_point_carries_its_own_current(loaded, table_set, name):
+    """Each device's VGS, VDS and VSB in the solution give back its current from the tables within
+    3 percent. An earlier solution kept the cascodes' VGS from a sweep before the last, and so put
+    twice their current into their small-signal values."""
+    corner = corners()[name]
+    groups = {group: classab.Group(table_set, name, sized) for group, sized in loaded.groups.items()}
+    guesses = classab.mirror_guesses(loaded.groups, loaded.ibias_ua * 1e-6, loaded.topology)
+    point = classab.operating_point(groups, loaded.ibias_ua * 1e-6, corner.vdd, corner.vdd / 2, 0.0, guesses)
+    biases = [(device, device, bias) for device, bias in point.devices.items()]
+    biases += [(device, classab.group_of(loaded.topology, device), bias) for device, bias in point.instances.items()]
+    for device, group, (vgs, vds, vsb, current) in biases:
+        assert groups[group].current(vgs, vds, vsb) == pytest.approx(current, rel=0.03), device

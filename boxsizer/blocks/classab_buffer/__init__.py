@@ -5,8 +5,8 @@ import tomllib
 from pathlib import Path
 
 from . import topology
-
-NAME = "classab_buffer"
+from .search import (GUARD, NAME, VARIABLES, decode, evaluate_corner, grid_steps, layout_constraints,  # noqa: F401
+                     read_settings, sizing_text, without_wiring)
 
 
 def sized_text(sizing_path, text, config, table_folder, command):

@@ -1,0 +1,152 @@
+# Loop gain of the classab_buffer follower from the small-signal circuit of its operating point
+
+import numpy as np
+
+from ... import tables
+from . import topology
+
+# Quantities of each device that the loop and the saturation margins read
+SMALL_SIGNAL = ("gm", "gmb", "gds", "cgg", "cgd", "cdg", "cdd", "cjd", "csb", "cjs", "cgsol", "cgdol", "vdsat")
+
+# The small-signal circuit is the topology's own: every transistor on its nets, the rails and INP
+# at AC ground, IBIAS open (its source is ideal), the test signal at INN and the loop broken there
+GROUND = ("VDD", "VSS", "INP")
+DRIVEN = "INN"
+NETS = {net for nets in topology.TRANSISTORS.values() for net in nets} | {net for nets in topology.CAPACITORS.values() for net in nets}
+NODES = tuple(sorted(NETS - set(GROUND) - {DRIVEN})) + (DRIVEN,)
+INDEX = {name: index for index, name in enumerate(NODES)}
+GROUP_OF = {device: group for group, (_, devices) in topology.GROUPS.items() for device in devices}
+
+# Frequencies of the loop gain, 10 a decade from 10 Hz to 1 GHz
+FREQUENCIES = np.logspace(1, 9, 81)
+
+
+def capacitances(device):
+    """Gate to the rest, drain to the rest and gate to drain of one device, and its source junction, in F.
+
+    PSP gives the intrinsic parts without overlaps and junctions, so each is added here; a part
+    that interpolation takes just below zero counts as zero.
+    """
+    gate_drain = device["cgd"] + device["cgdol"]
+    gate_other = device["cgg"] - device["cgd"] + device["cgsol"]
+    drain_other = device["cdd"] - device["cgd"] + device["cjd"]
+    source = device["csb"] + device["cjs"]
+    return tuple(np.maximum(part, 0.0) for part in (gate_other, drain_other, gate_drain, source))
+
+
+def small_signal(groups, point, quantities=SMALL_SIGNAL):
+    """Small-signal values scaled to the width of one device of each group at its bias, and of each
+    device of point.instances at its own: {group or device: {quantity: array}}."""
+    found = {}
+    biases = [(name, name, bias) for name, bias in point.devices.items()]
+    biases += [(name, GROUP_OF[name], bias) for name, bias in point.instances.items()]
+    for name, group_name, (vgs, vds, vsb, _) in biases:
+        group = groups[group_name]
+        device = group.device
+        vds = np.clip(vds, device.vds[0], device.vds[-1])
+        vsb = np.clip(vsb, device.vsb[0], device.vsb[-1])
+        vgs = np.clip(vgs, device.vgs[0], device.vgs[-1])
+        values = device.at(group.l, vgs, vds, vsb, quantities=quantities, finger_um=group.finger)
+        found[name] = {q: (v if q in tables.BIAS_QUANTITIES else v * group.w) for q, v in values.items()}
+    return found
+
+
+def admittances(values, cm, load_ohm, cload, frequencies=FREQUENCIES):
+    """Admittance matrices over the nodes of NODES, shape (points, frequencies, node, node).
+
+    values holds the small-signal values of one device of each group as arrays over the points,
+    which every device of the group takes unless values holds the device's own. cm is the
+    capacitance of each compensation capacitor and cload the load, arrays over the points or
+    numbers.
+    """
+    count = np.broadcast(*(np.asarray(v["gm"]) for v in values.values()), np.asarray(cm), np.asarray(cload)).shape
+    points = int(np.prod(count)) if count else 1
+    size = len(NODES)
+    conductance = np.zeros((points, size, size))
+    capacitance = np.zeros((points, size, size))
+
+    def flat(value):
+        return np.broadcast_to(np.asarray(value, dtype=float), count).reshape(points)
+
+    def index(net):
+        return None if net in GROUND else INDEX[net]
+
+    def add(matrix, a, b, value):
+        # A two-terminal element from net a to net b
+        i, j, value = index(a), index(b), flat(value)
+        if i is not None:
+            matrix[:, i, i] += value
+        if j is not None:
+            matrix[:, j, j] += value
+        if i is not None and j is not None:
+            matrix[:, i, j] -= value
+            matrix[:, j, i] -= value
+
+    def controlled(drain, gate, source, gm, matrix=conductance):
+        # The current gm * (v(gate) - v(source)) from drain to source, or its time derivative
+        # with a capacitance in the capacitance matrix
+        gm = flat(gm)
+        for node, sign in ((drain, 1), (source, -1)):
+            row = index(node)
+            if row is None:
+                continue
+            if index(gate) is not None:
+                matrix[:, row, index(gate)] += sign * gm
+            if index(source) is not None:
+                matrix[:, row, index(source)] -= sign * gm
+
+    for name, (drain, gate, source, body) in topology.TRANSISTORS.items():
+        device = values[name] if name in values else values[GROUP_OF[name]]
+        gate_other, drain_other, gate_drain, junction = capacitances(device)
+        controlled(drain, gate, source, device["gm"])
+        controlled(drain, body, source, device["gmb"])
+
+        # The drain's charge follows the gate with the transcapacitance Cdg less the reciprocal
+        # part already in gate_drain, a lag of about (Cdg - Cgd)/gm in the drain current
+        controlled(drain, gate, source, -np.maximum(device["cdg"] - np.maximum(device["cgd"], 0.0), 0.0), capacitance)
+        add(conductance, drain, source, device["gds"])
+        add(capacitance, gate, source, gate_other)
+        add(capacitance, drain, body, drain_other)
+        add(capacitance, gate, drain, gate_drain)
+        add(capacitance, source, body, junction)
+
+    # Compensation, load resistor and load capacitor
+    for top, bottom in topology.CAPACITORS.values():
+        add(capacitance, top, bottom, cm)
+    add(conductance, "OUT", "VSS", 1.0 / load_ohm)
+    add(capacitance, "OUT", "VSS", cload)
+
+    omega = 2j * np.pi * np.asarray(frequencies)
+    return conductance[:, None] + omega[None, :, None, None] * capacitance[:, None], count
+
+
+def loop_gain(values, cm, load_ohm, cload, frequencies=FREQUENCIES):
+    """The follower's loop gain -V(OUT)/V(INN), shape (points..., frequencies), with 1 V at INN."""
+    matrix, count = admittances(values, cm, load_ohm, cload, frequencies)
+    driven = INDEX[DRIVEN]
+    voltages = np.linalg.solve(matrix[..., :driven, :driven], -matrix[..., :driven, driven][..., None])[..., 0]
+    return (-voltages[..., INDEX["OUT"]]).reshape(count + (len(frequencies),))
+
+
+def margin_and_gbw(gain, frequencies=FREQUENCIES):
+    """Phase margin in degrees and unity-gain frequency in Hz of loop gains over frequency.
+
+    The first fall of the magnitude through 1 is found by interpolation in log frequency, and the
+    phase, unwrapped from the lowest frequency, is read there. A loop gain that never reaches 1
+    in the range gives a margin of -180 and a unity-gain frequency of 0, which fail every bound.
+    """
+    magnitude = np.log(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain), axis=-1))
+    above = magnitude > 0
+    falls = above[..., :-1] & ~above[..., 1:]
+    found = falls.any(axis=-1)
+    first = np.argmax(falls, axis=-1)
+    take = lambda array, offset: np.take_along_axis(array, (first + offset)[..., None], axis=-1)[..., 0]
+    log_f = np.log(np.asarray(frequencies))
+    low, high = take(magnitude, 0), take(magnitude, 1)
+    share = np.where(found, low / np.where(low - high != 0, low - high, 1.0), 0.0)
+    log_unity = log_f[first] + share * (log_f[np.minimum(first + 1, len(log_f) - 1)] - log_f[first])
+    phase_at = take(phase, 0) + share * (take(phase, 1) - take(phase, 0))
+    margin = np.where(found, 180.0 + phase_at, -180.0)
+    unity = np.where(found, np.exp(log_unity), 0.0)
+    return margin, unity

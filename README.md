@@ -2,7 +2,7 @@
 
 boxsizer sizes analog blocks on IHP SG13G2 for the smallest area that meets a specification, and carries each sizing through an xschem schematic, a Magic layout, extraction and sign-off. It uses the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos and the MIM capacitor cap_cmim of the kit.
 
-The first block is pcf_ota, a fully differential two-stage amplifier with positive capacitive feedback compensation after "High gain two-stage amplifier with positive capacitive feedback compensation" (section 2.2). Its sizes come from one file, designs/pcf_ota/sizing.toml, which `boxsizer size` writes from the specification and the device tables (see doc/pcf_ota_sizing.md). The first sizing, calculated by hand, is kept as the start of the search (see doc/pcf_ota_first_sizing.md). The second block, classab_buffer, is a unity-gain buffer with a rail-to-rail output and floating class-AB control (see doc/classab_buffer.md). Its sizing is written by hand for now (see doc/classab_buffer_first_sizing.md), with the quiescent current and swing that `boxsizer predict` stores in it, and it has no layout yet, so signoff judges it on its schematic.
+The first block is pcf_ota, a fully differential two-stage amplifier with positive capacitive feedback compensation after "High gain two-stage amplifier with positive capacitive feedback compensation" (section 2.2). Its sizes come from one file, designs/pcf_ota/sizing.toml, which `boxsizer size` writes from the specification and the device tables (see doc/pcf_ota_sizing.md). The first sizing, calculated by hand, is kept as the start of the search (see doc/pcf_ota_first_sizing.md). The second block, classab_buffer, is a unity-gain buffer with a rail-to-rail output and floating class-AB control (see doc/classab_buffer.md). `boxsizer size designs/classab_buffer/spec.toml` writes its sizing file, designs/classab_buffer/sizing.toml, with the predicted quiescent current and swing at every corner stored in it; its first sizing by hand is the start of the search (see doc/classab_buffer_first_sizing.md). It has no layout yet, so signoff judges it on its schematic.
 
 ## Set-up and use
 
@@ -25,19 +25,19 @@ The flow needs these tools on PATH, as the machine provides them: ngspice 45, xs
 |---|---|
 | `make tables` | build/tables, the gm/ID, gds/ID and capacitance tables of both hv devices at every corner (see doc/tables.md) |
 | `make tables-check` | compares the tables with a direct ngspice operating point at every corner |
-| `make size` | build/pcf_ota/sizing.toml, the smallest-area sizing that `boxsizer size designs/pcf_ota/spec.toml` finds from the tables (see doc/pcf_ota_sizing.md) |
+| `make size` | build/pcf_ota/sizing.toml and build/classab_buffer/sizing.toml, the smallest-area sizings that `boxsizer size designs/BLOCK/spec.toml` finds from the tables (see doc/pcf_ota_sizing.md and doc/classab_buffer.md) |
 | `make schematic` | build/pcf_ota/pcf_ota.sch and build/classab_buffer/classab_buffer.sch, from the sizing files by `boxsizer schematic` |
 | `make netlist` | build/pcf_ota/pcf_ota.spice and build/classab_buffer/classab_buffer.spice, the subcircuits that xschem writes with the kit's xschemrc |
-| `python3 -m boxsizer.cli predict designs/classab_buffer/sizing.toml` | the buffer's predicted quiescent current and swing at every corner and crossing, written into its sizing file (never run by the build, see doc/classab_buffer.md) |
+| `python3 -m boxsizer.cli predict designs/classab_buffer/sizing.toml` | the buffer's predicted quiescent current and swing at every corner and crossing, written again into a sizing file, for a sizing changed by hand (`make size` writes them with the sizing; the build never runs predict, see doc/classab_buffer.md) |
 | `make layout` | build/pcf_ota/pcf_ota.gds and pcf_ota.lef, drawn by designs/pcf_ota/layout.tcl in Magic from the parameters that `boxsizer layout-tcl` writes |
 | `make area` | nothing, it prints the predicted gate, dummy, capacitor and outline area of the committed sizing next to those of build/pcf_ota/pcf_ota.gds, and the fill (see doc/area_report.md) |
 | `make checks` | nothing, it runs the project's own layout checks in layout_checks/ on build/pcf_ota/pcf_ota.gds |
 | `make model` | build/pcf_ota/pcf_ota.va, the Verilog-A model of the committed sizing at tt that `boxsizer verilog-a` writes, and pcf_ota.osdi, compiled from it by OpenVAF (see doc/pcf_ota_model.md) |
-| `make views` | copies the new sizing into designs/pcf_ota and renews the committed schematic, LEF and Verilog-A model from it, and the buffer's committed schematic |
+| `make views` | copies the new sizings into designs/pcf_ota and designs/classab_buffer and renews the committed schematics, LEF and Verilog-A model from them |
 | `make signoff` | `signoff run signoff/pcf_ota.toml`, then `signoff run signoff/classab_buffer.toml` |
 | `python3 -m boxsizer.cli datasheet build/signoff/pcf_ota -o build/pcf_ota/pcf_ota_datasheet.md` | the datasheet of pcf_ota from the last signoff run (CI writes it after its own run, and doc/pcf_ota_datasheet.md is a committed copy from a named run) |
 
-The schematic and layout are drawn from the committed sizing, designs/pcf_ota/sizing.toml. The committed sizing, schematic, LEF and Verilog-A model must equal the ones built from source, and signoff checks that they do. After you change the specification, the tables or the tool, run `make views` and commit the result.
+The schematic and layout are drawn from the committed sizing, designs/pcf_ota/sizing.toml, and the buffer's schematic from designs/classab_buffer/sizing.toml. The committed sizings, schematics, LEF and Verilog-A model must equal the ones built from source, and signoff checks that they do. After you change the specification, the tables or the tool, run `make views` and commit the result.
 
 ## Blocks
 
@@ -76,7 +76,7 @@ The specification of each block is signoff/BLOCK.limits.toml, a copy of the lock
 | boxsizer/ | the Python package and the `boxsizer` command; the modules that every block goes through know no block by name, and pcf.py and classab.py are the equations and DC model of one block each |
 | boxsizer/blocks/ | one package for each block: its topology, operating point, constraints, sizing-file text and views |
 | designs/pcf_ota/ | sizing file, generated schematic, symbol, layout script, LEF and Verilog-A model |
-| designs/classab_buffer/ | sizing file with its stored predictions, generated schematic and symbol |
+| designs/classab_buffer/ | tool input, generated sizing file with its stored predictions, generated schematic and symbol |
 | scripts/ | report scripts that write the result tables of the notes in doc |
 | layout_checks/ | KLayout Python scripts for the guard rings, LU.b and the spacing beside wide metal |
 | benches/pcf_ota/ | ngspice benches that signoff runs, and the bench of the Verilog-A model with the netlist that wraps it |

@@ -76,3 +76,21 @@ The two estimates of the margin bracket the simulated one. The first treats the 
 ## Simulated over the corners
 
 The same run gives, over the five corners and six crossings: least margin 58.8 degrees (ff_hot, VDD/2, 50 pF), least GBW 2.49 MHz (ss_hot, VDD - 0.5 V, 50 pF), largest supply current 194.9 uA (fs_hot), largest start-up error 4.11 mV (ff_hot, VDD - 0.5 V, no load), and quiescent current ratios from 1.0021 to 1.0056 against the stored predictions. *classab_buffer* gives the whole table.
+
+## Revision for the saturation margins
+
+The sizing tool holds every device of the buffer 0.1 V above its VDSAT at rest, by the device tables (the diodes aside), and the conducting pair and its tail at both ends of the input range. The first sizing misses this at the hot corners. Its model, boxsizer.classab, puts the PMOS cascode M8 at a VSD below its VDSAT at ff_hot, sf_hot, fs_hot and ss_hot, and the NMOS cascode M12 likewise at ff_hot and fs_hot. An ngspice operating point of the schematic agrees at ff_hot (3.0 V, 125 C): M8 sits at VSD = 67 mV against a VDSAT of 302 mV, and M12 at 144 mV against 181 mV. Every row of the specification still passes, because the buffer's loop gain is large, but the summing stage then works with a cascode in triode.
+
+The cause is the headroom above the PMOS output gate: at ff_hot the output PMOS has a VSG of only 0.54 V, and the mirror M6 and the cascode M8 share it. The start of the search in designs/classab_buffer/spec.toml is therefore this sizing, revised by hand with the model's node voltages printed at ff_hot, sf_hot, ss_cold, ff_cold and tt:
+
+| change | from | to | why |
+|---|---|---|---|
+| MPO (outp) | 240/0.5 um | 100/0.5 um | VSG of the output PMOS from 0.54 to 0.62 V at ff_hot |
+| MPD1 (dp1) | 12 um | 5 um | the same current density as the narrower MPO |
+| MNO (outn), MND1 (dn1) | 48 and 2.4 um | 30 and 2 um | VGS of the output NMOS up, for M10 and M12 |
+| M5, M6 (top) | 4/1 um | 30/0.5 um | VDSAT from 0.32 to 0.16 V at ff_hot |
+| M7, M8 and M11, M12 (pcas, ncas) | 4/0.5 um | 20/0.5 um | VDSAT of 0.17 and 0.15 V |
+| MB7 (vcpdiode), MB5 (vcndiode) | 2/8 and 2/16 um | 2/2 and 2/7 um | VCP and VCN moved so that each pair of the summing stage splits its headroom |
+| NMOS mirrors | 4 um long | 1.5 um long | VDSAT of the sinks M9, M10 from 0.33 to 0.23 V at ff_hot |
+
+By the tool's model the revised sizing meets every constraint of the search but three: the saturation margin of M7, the cascode of the left branch, at ff_hot, sf_hot and fs_hot, which the search holds at M7's own bias (X1, M7's drain, sits one VSG of M5 below VDD, and M5 runs at a lower VSG than the output PMOS). Its area is 1748 um2 of gate, dummy and capacitor area against 1979 um2 for the first sizing on the same count, and its least GBW is 2.58 MHz, 12 percent above 2.3 MHz, the row's 2 MHz with its guard band. These figures are the model's; the revision was not simulated by itself. The sizing that the tool finds from it is simulated in *classab_buffer*.

@@ -17,9 +17,23 @@ The run below compared the block modules and the memory-mapped tables (this tree
 | pcf_ota | this tree | 193.0 | 192.9 | 1496 | 6232 | 806 |
 | pcf_ota | main at 73a889a | 313.6 | 313.5 | 7273 | 6232 | 1387 |
 
-This tree takes 0.616 of the wall time and 0.206 of the peak memory of the base. The memory is within the budget and the time is not: 193 s against 60 s. The pending row boxsizer:sizing_budget gives this figure, and it stays until both blocks are measured within the budget.
+This tree takes 0.616 of the wall time and 0.206 of the peak memory of the base. The memory is within the budget and the time is not: 193 s against 60 s. The pending row boxsizer:sizing_budget gives this figure, and it stays until both blocks are measured within the budget. The buffer's run is in the section classab_buffer below.
 
 The base spends its whole polish in one round that gains nothing, while this tree polishes for five rounds, which bring the area from 1387 to 806 um2 (see the sizing note of pcf_ota, section Method). Of the 165 s of the profiled run below, the search took 75 s and the polish 83 s.
+
+## classab_buffer
+
+The run below sized the buffer with the code and inputs of the commit that adds this section, on core 1 of the eight, while other cores ran tests and a sign-off of the buffer. Its base, 9810946, has no designs/classab_buffer/spec.toml, so only this tree was measured:
+
+```
+python3 scripts/sizing_benchmark.py --base 9810946 --core 1 --spec designs/classab_buffer/spec.toml
+```
+
+| block | tree | wall (s) | of it, the search (s) | CPU (s) | peak (MB) | candidates | gate and capacitor area (um2) |
+|---|---|---|---|---|---|---|---|
+| classab_buffer | this tree | 475.8 | 453.0 | 475.6 | 1594 | 1050 | 1760 |
+
+The memory is within the budget and the time is not: 476 s against 60 s, eight times the budget, with 21 generations of 50 candidates at 11 corners (the search evaluates its start population once more than it has generations). Each candidate is evaluated at three input levels at once. A cProfile run of one evaluation of 84 candidates at every corner, with an earlier version of the block module whose loop model held fewer nodes, put 17 of its 26 s in the operating point, most of that in the table lookups of its bisections, and 5 s in the loop gain; the run above was not profiled. The pending row boxsizer:sizing_budget gives both blocks' figures.
 
 ## Profile before the change
 
