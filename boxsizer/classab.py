@@ -128,11 +128,6 @@ class OperatingPoint:
     instances: dict = field(default_factory=dict)
 
 
-def group_of(topology, device):
-    """The group of the topology that holds a device."""
-    return next(group for group, (_, devices) in topology.GROUPS.items() if device in devices)
-
-
 def mirror_guesses(groups, ibias, topology):
     """Each mirror's current by its finger ratio, the first guess of the solution."""
     fed = getattr(topology, "REFERENCE_CURRENTS", {})

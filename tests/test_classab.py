@@ -1,5 +1,6 @@
 # The buffer's model of its quiescent point and swing, against ngspice
 
+import functools
 import os
 import re
 import shutil
@@ -8,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from boxsizer import classab, cli, ngspice, optimize, sizing, tables
+from boxsizer.blocks.classab_buffer import loop
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs" / "classab_buffer" / "sizing.toml"
@@ -19,8 +21,15 @@ CASES = ROOT / "tests" / "cases" / "classab_buffer"
 BENCHES = ROOT / "benches" / "classab_buffer"
 CHECKED = ("tt", "ss_hot", "ff_cold")
 
-needs_build = pytest.mark.skipif(not (TABLES / "index.toml").is_file() or not NETLIST.is_file(),
-                                 reason="make tables netlist first; make test builds both")
+def needs_build(test):
+    """A test that reads the device tables and the buffer's netlist, and fails without them."""
+    @functools.wraps(test)
+    def checked(*args, **kwargs):
+        missing = [str(path) for path in (TABLES / "index.toml", NETLIST) if not path.is_file()]
+        if missing:
+            pytest.fail(f"{', '.join(missing)} missing: run make tables netlist first (make test builds both)")
+        return test(*args, **kwargs)
+    return checked
 
 
 def corners():
@@ -178,6 +187,6 @@ def test_every_bias_of_the_operating_point_carries_its_own_current(loaded, table
     guesses = classab.mirror_guesses(loaded.groups, loaded.ibias_ua * 1e-6, loaded.topology)
     point = classab.operating_point(groups, loaded.ibias_ua * 1e-6, corner.vdd, corner.vdd / 2, 0.0, guesses)
     biases = [(device, device, bias) for device, bias in point.devices.items()]
-    biases += [(device, classab.group_of(loaded.topology, device), bias) for device, bias in point.instances.items()]
+    biases += [(device, loop.GROUP_OF[device], bias) for device, bias in point.instances.items()]
     for device, group, (vgs, vds, vsb, current) in biases:
         assert groups[group].current(vgs, vds, vsb) == pytest.approx(current, rel=0.03), device

@@ -32,7 +32,7 @@ designs/classab_buffer/classab_buffer.sch is generated from designs/classab_buff
 
 boxsizer.classab solves the buffer's DC point from the device tables at every corner and crossing: first the bias and the summing stage with both input pairs at VDD/2 (each tail at the VDS that its pair leaves it, each mirror output at its own VDS), then both translinear loops with each output device at VDS = VDD/2 and each class-AB transistor and upper diode at its own VSB. It gives the output pair's current and the whole supply current. It predicts the swing from the output devices in triode, each gate at the far level of the summing stage: the output where the PMOS, its gate at the NMOS cascode's source level, sources the current of 10 kOhm to VDD/2, and the same for the NMOS. The tables start at VDS = 0.1 V, so below it the triode current is extended as a*VDS + b*VDS^2 through the origin and the first two columns; tests/test_classab.py holds it within 3 percent of a direct operating point at 20, 50 and 80 mV.
 
-`boxsizer predict designs/classab_buffer/sizing.toml` writes these predictions into the sizing file, one table [predicted.CORNER] for each corner of signoff/classab_buffer.toml. The build never writes them again. The op bench prints iq_ua, and its post script benches/classab_buffer/iq_ratio.py divides it by the stored supply_ua of the same corner for iq_ratio, which the specification holds within 0.75 to 1.25. A changed circuit is thus measured against the prediction stored before the change.
+`boxsizer size` writes these predictions into the sizing file with the sizing, one table [predicted.CORNER] for each corner of signoff/classab_buffer.toml, and `boxsizer predict designs/classab_buffer/sizing.toml` writes them again into a sizing file changed by hand. The benches read them from the committed sizing file, and nothing in the build writes that file: `make size` writes its own copy into build/classab_buffer, which signoff holds equal to the committed one. The op bench prints iq_ua, and its post script benches/classab_buffer/iq_ratio.py divides it by the stored supply_ua of the same corner for iq_ratio, which the specification holds within 0.75 to 1.25. A changed circuit is thus measured against the prediction stored before the change.
 
 ## Files
 
@@ -71,7 +71,7 @@ The first sizing by hand misses 13 saturation constraints at the hot corners (it
 
 ## Figures of the committed sizing
 
-The tables below come from the run `signoff run signoff/classab_buffer.toml` of the commit that adds this text (on four cores), written by `python3 scripts/classab_table.py` from its values.csv, the stored predictions and the loop model's figures in the sizing file. The supply current lies within 0.11 to 0.53 percent of its prediction at every corner and crossing, and the swing within 0.43 mV. The loop model's least GBW lies within 0.2 percent of the simulated one at every corner; its least margin lies within 1.8 degrees below the simulated one at every corner but fs_cold, where the model puts the least margin at VDD/2 (71.0 degrees) and the run at VDD - 0.5 V (77.6 degrees).
+The tables below come from the run `signoff run signoff/classab_buffer.toml` on the tree committed as 09b1f8d (on four cores), written by `python3 scripts/classab_table.py` from its values.csv, the stored predictions and the loop model's figures in the sizing file. The supply current lies within 0.11 to 0.53 percent of its prediction at every corner and crossing, and the swing within 0.43 mV. The loop model's least GBW lies within 0.2 percent of the simulated one at every corner; its least margin lies within 1.8 degrees below the simulated one at every corner but fs_cold, where the model puts the least margin at VDD/2 (71.0 degrees) and the run at VDD - 0.5 V (77.6 degrees).
 
 | corner | supply predicted (uA) | supply simulated (uA) | ratio | output pair predicted (uA) | high_v predicted (mV) | high_v simulated (mV) | low_v predicted (mV) | low_v simulated (mV) |
 |---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # classab_buffer: first sizing
 
-This note gives the first sizing of the buffer, designs/classab_buffer/sizing.toml (`source = "hand"`), and the calculation at tt behind it. Each figure stands beside the figure that the run `signoff run signoff/classab_buffer.toml` simulated on the schematic of this sizing (the run of the commit that adds this note, on 8 cores; its table lies in build/signoff/classab_buffer/spec/values.csv, which is not committed). The circuit is described in *classab_buffer*, the user guide of the block.
+This note gives the first sizing of the buffer, committed as designs/classab_buffer/sizing.toml (`source = "hand"`) in 52f3593 and since replaced there by the generated sizing, and the calculation at tt behind it. Each figure stands beside the figure that the run `signoff run signoff/classab_buffer.toml` simulated on the schematic of this sizing (the run on the tree committed as 52f3593, on 8 cores; its table lies in build/signoff/classab_buffer/spec/values.csv, which is not committed). The circuit is described in *classab_buffer*, the user guide of the block.
 
 The sizing began from the schematic-level feasibility probe that the plan of the buffer quotes (output PMOS of about 240/0.5 um, NMOS of 48/0.5 um, Miller capacitors of about 3 pF), and was then changed in ngspice runs at tt, ss_hot and ff_cold of an exploration netlist. That netlist had the devices below, except for bias devices of 0.5 and 1 um fingers of the same W/L. Two changes came from those runs:
 

@@ -23,7 +23,7 @@ The base spends its whole polish in one round that gains nothing, while this tre
 
 ## classab_buffer
 
-The run below sized the buffer with the code and inputs of the commit that adds this section, on core 1 of the eight, while other cores ran tests and a sign-off of the buffer. Its base, 9810946, has no designs/classab_buffer/spec.toml, so only this tree was measured:
+The run below sized the buffer with the code and inputs committed as 09b1f8d, on core 1 of the eight, while other cores ran tests and a sign-off of the buffer. Its base, 9810946, has no designs/classab_buffer/spec.toml, so only this tree was measured:
 
 ```
 python3 scripts/sizing_benchmark.py --base 9810946 --core 1 --spec designs/classab_buffer/spec.toml
