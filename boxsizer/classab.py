@@ -16,7 +16,6 @@ BISECTIONS = 22
 TAIL_BISECTIONS = 14
 
 CELL = "classab_buffer"
-PREDICTED = ("iq_out_ua", "supply_ua", "high_v", "low_v")
 
 # The heading of the predictions in the sizing file, which predict() writes from here to the end
 HEADING = "# Predicted quiescent point and swing at every corner and crossing."
@@ -38,9 +37,6 @@ class Prediction:
     low_v: float
     nodes: dict = field(default_factory=dict)
     currents: dict = field(default_factory=dict)
-
-    def figures(self):
-        return {key: getattr(self, key) for key in PREDICTED}
 
 
 class Group:
@@ -260,7 +256,7 @@ def operating_point(g, ibias, vdd, vin, load_a, guesses):
     return OperatingPoint(nodes, currents, devices, supply, iq_p, iq_n, instances)
 
 
-def swing(g, point, guesses, vdd):
+def swing(g, point, vdd):
     """VDD less the highest output and the lowest output into 10 kOhm to VDD/2, in V.
 
     The follower driven to a rail holds each output device in triode with its gate at the far level
@@ -290,7 +286,7 @@ def predict(sizing, table_set, corner, vdd):
     ibias = sizing.ibias_ua * 1e-6
     guesses = mirror_guesses(sizing.groups, ibias, sizing.topology)
     point = operating_point(g, ibias, vdd, vdd / 2, 0.0, guesses)
-    high, low, gp_low, gn_high = swing(g, point, guesses, vdd)
+    high, low, gp_low, gn_high = swing(g, point, vdd)
     nodes = dict(point.nodes, GP_low=gp_low, GN_high=gn_high)
     currents = {name: value * 1e6 for name, value in point.currents.items()}
     return Prediction(corner, vdd, plain(point.iq_p * 1e6), plain(point.supply * 1e6), plain(high), plain(low),

@@ -350,6 +350,20 @@ class Point:
         return {q: v if q in BIAS_QUANTITIES else v * w_um for q, v in self.values.items()}
 
 
+def node_capacitances(device):
+    """Gate to AC ground, drain to AC ground and gate to drain of one device, in F, from its
+    quantities scaled to its width.
+
+    PSP gives the intrinsic parts without overlaps and junctions, so each is added here.
+    """
+    gate_drain = device["cgd"] + device["cgdol"]
+    gate_other = device["cgg"] - device["cgd"] + device["cgsol"]
+    drain_other = device["cdd"] - device["cgd"] + device["cjd"]
+
+    # Interpolation on a coarse grid can take a small part just below zero
+    return tuple(np.maximum(part, 0.0) for part in (gate_other, drain_other, gate_drain))
+
+
 # Table files mapped in place
 
 LOCAL_HEADER = b"PK\x03\x04"

@@ -350,9 +350,10 @@ amplifier with positive capacitive feedback compensation*.
      - The margin is held at VDD/2 and 50 pF with both pairs and the GBW at
        the ends with one pair: phase_margin_loads and gbw_loads cover all
        four loads at all three input levels. The compensation capacitors
-       go to the cascode nodes of the summing stage, which in ngspice runs
-       of the first sizing raised the least margin at ff_cold from 50.2 to
-       64.1 degrees over capacitors at the output gates.
+       go to the cascode nodes of the summing stage, which raised the least
+       margin at ff_cold from 50.2 to 64.1 degrees over capacitors at the
+       output gates, in ngspice runs of the exploration netlist that
+       *classab_buffer: first sizing* describes (not committed).
      - phase_margin_loads/schematic and gbw_loads/schematic in ``signoff
        run signoff/classab_buffer.toml``, with the figures of the generated
        sizing recorded in *classab_buffer* (least margin and GBW at every

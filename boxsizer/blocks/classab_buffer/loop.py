@@ -21,19 +21,6 @@ GROUP_OF = {device: group for group, (_, devices) in topology.GROUPS.items() for
 FREQUENCIES = np.logspace(1, 9, 81)
 
 
-def capacitances(device):
-    """Gate to the rest, drain to the rest and gate to drain of one device, and its source junction, in F.
-
-    PSP gives the intrinsic parts without overlaps and junctions, so each is added here; a part
-    that interpolation takes just below zero counts as zero.
-    """
-    gate_drain = device["cgd"] + device["cgdol"]
-    gate_other = device["cgg"] - device["cgd"] + device["cgsol"]
-    drain_other = device["cdd"] - device["cgd"] + device["cjd"]
-    source = device["csb"] + device["cjs"]
-    return tuple(np.maximum(part, 0.0) for part in (gate_other, drain_other, gate_drain, source))
-
-
 def small_signal(groups, point, quantities=SMALL_SIGNAL):
     """Small-signal values scaled to the width of one device of each group at its bias, and of each
     device of point.instances at its own: {group or device: {quantity: array}}."""
@@ -97,7 +84,8 @@ def admittances(values, cm, load_ohm, cload, frequencies=FREQUENCIES):
 
     for name, (drain, gate, source, body) in topology.TRANSISTORS.items():
         device = values[name] if name in values else values[GROUP_OF[name]]
-        gate_other, drain_other, gate_drain, junction = capacitances(device)
+        gate_other, drain_other, gate_drain = tables.node_capacitances(device)
+        junction = np.maximum(device["csb"] + device["cjs"], 0.0)
         controlled(drain, gate, source, device["gm"])
         controlled(drain, body, source, device["gmb"])
 

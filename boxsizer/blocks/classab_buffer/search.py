@@ -257,7 +257,7 @@ def evaluate_corner(design, spec, table_set, corner, smooth=False, shared=None):
         guesses = classab.mirror_guesses(groups_of(design, len(spec.levels)), spec.ibias_ua * 1e-6, topology)
         point = classab.operating_point(groups, spec.ibias_ua * 1e-6, vdd, vin, (vin - vdd / 2) / spec.load_ohm, guesses)
         values = loop.small_signal(groups, point)
-        high, low, _, _ = classab.swing(groups, point, guesses, vdd)
+        high, low, _, _ = classab.swing(groups, point, vdd)
         shared[key] = (point, values, high, low)
     point, values, high, low = shared[key]
 

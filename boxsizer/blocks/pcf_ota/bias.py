@@ -212,19 +212,6 @@ def gm_sigma(table_set, corner, device, w_um, l_um, vgs, vds, vsb, parameters, f
 
 # Small-signal values of the amplifier
 
-def capacitances(device):
-    """Gate to AC ground, drain to AC ground and gate to drain of one device, in F.
-
-    PSP gives the intrinsic parts without overlaps and junctions, so each is added here.
-    """
-    gate_drain = device["cgd"] + device["cgdol"]
-    gate_other = device["cgg"] - device["cgd"] + device["cgsol"]
-    drain_other = device["cdd"] - device["cgd"] + device["cjd"]
-
-    # Interpolation on a coarse grid can take a small part just below zero
-    return tuple(np.maximum(part, 0.0) for part in (gate_other, drain_other, gate_drain))
-
-
 def small_signal(point):
     """Conductances and node capacitances of pcf_ota at an operating point, with the outputs balanced.
 
@@ -254,7 +241,7 @@ def small_signal(point):
     }
     gate, drain, miller = {}, {}, {}
     for group in d:
-        gate[group], drain[group], miller[group] = capacitances(d[group])
+        gate[group], drain[group], miller[group] = tables.node_capacitances(d[group])
 
     # N1 and OUTP from (8) and (10), with the gain from N1 to the cascode node N3 for the Miller term of M5
     n3_gain = -values["gm5"] / (values["gm7"] + values["gmb7"])

@@ -2,7 +2,7 @@
 
 This note gives the first sizing of the buffer, committed as designs/classab_buffer/sizing.toml (`source = "hand"`) in 52f3593 and since replaced there by the generated sizing, and the calculation at tt behind it. Each figure stands beside the figure that the run `signoff run signoff/classab_buffer.toml` simulated on the schematic of this sizing (the run on the tree committed as 52f3593, on 8 cores; its table lies in build/signoff/classab_buffer/spec/values.csv, which is not committed). The circuit is described in *classab_buffer*, the user guide of the block.
 
-The sizing began from the schematic-level feasibility probe that the plan of the buffer quotes (output PMOS of about 240/0.5 um, NMOS of 48/0.5 um, Miller capacitors of about 3 pF), and was then changed in ngspice runs at tt, ss_hot and ff_cold of an exploration netlist. That netlist had the devices below, except for bias devices of 0.5 and 1 um fingers of the same W/L. Two changes came from those runs:
+The sizing began from the schematic-level feasibility probe that the plan of the buffer quotes (output PMOS of about 240/0.5 um, NMOS of 48/0.5 um, Miller capacitors of about 3 pF), and was then changed in ngspice runs at tt, ss_hot and ff_cold of an exploration netlist, which is not committed, so the figures of this list can't be rerun from the project. That netlist had the devices below, except for bias devices of 0.5 and 1 um fingers of the same W/L. Two changes came from those runs:
 
 - With the Miller capacitors at the gates of the output devices, the margin at VDD/2 and 50 pF was 50.2 degrees at ff_cold. With the same capacitors at the cascode nodes of the summing stage (FP2 and FN2), which *boxsizer architecture* (Buffer classab_buffer) allows, it was 64.1 degrees, and the least GBW at the ends rose from 2.34 to 2.58 MHz at ss_hot. The committed circuit compensates at the cascode nodes.
 - With capacitors of 0.94 pF each (25 um squares), the least GBW at the ends was above 2.4 MHz at these corners, so the 3 pF of the probe were not needed.
