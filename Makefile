@@ -140,7 +140,7 @@ signoff: size netlist layout model
 	signoff run signoff/classab_buffer.toml
 
 test: build/.installed build/tables/index.toml $(BUILD)/pcf_ota.spice $(BUFFER_BUILD)/classab_buffer.spice $(BUILD)/pcf_ota.gds $(BUILD)/pcf_ota.osdi
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 
 clean:
 	rm -rf build/pcf_ota build/classab_buffer build/signoff build/tables

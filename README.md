@@ -13,7 +13,7 @@ make signoff
 make test
 ```
 
-Both install the Python package (`pip install -e ".[test]"`) on first use. CI runs both through `bash .ci/run`, in a HOME of its own.
+Both install the Python package (`pip install -e ".[test]"`) on first use. CI runs both through `bash .ci/run`, in a HOME of its own. A test case that fails and is kept as a listed miss is marked xfail with its reason, and `make test` prints each such case with its reason at the end; it does not fail the run.
 
 The flow needs these tools on PATH, as the machine provides them: ngspice 45, xschem, Magic, Netgen, KLayout, OpenVAF and `signoff`, with the kit in `$PDK_ROOT/ihp-sg13g2`.
 

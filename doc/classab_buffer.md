@@ -71,7 +71,7 @@ The first sizing by hand misses 13 saturation constraints at the hot corners (it
 
 ## Figures of the committed sizing
 
-The tables below come from the run `signoff run signoff/classab_buffer.toml` on the tree committed as 09b1f8d (on four cores), written by `python3 scripts/classab_table.py` from its values.csv, the stored predictions and the loop model's figures in the sizing file. The supply current lies within 0.11 to 0.53 percent of its prediction at every corner and crossing, and the swing within 0.43 mV. The loop model's least GBW lies within 0.2 percent of the simulated one at every corner; its least margin lies within 1.8 degrees below the simulated one at every corner but fs_cold, where the model puts the least margin at VDD/2 (71.0 degrees) and the run at VDD - 0.5 V (77.6 degrees).
+The tables below come from the run `signoff run signoff/classab_buffer.toml` on the tree committed as 09b1f8d (on four cores), written by `python3 scripts/classab_table.py` from its values.csv, the stored predictions and the loop model's figures in the sizing file. The supply current lies within 0.11 to 0.53 percent of its prediction at every corner and crossing, and the swing within 0.43 mV. The loop model's least GBW lies within 0.2 percent of the simulated one at every corner; its least margin lies within 1.8 degrees below the simulated one at every corner but fs_cold, where the model puts the least margin at VDD/2 (71.0 degrees) and the run at VDD - 0.5 V (77.6 degrees). At fs_cold with the input at VDD/2 and 50 pF the ac bench reads 84.5 degrees and 9.02 MHz, and the model 71.0 degrees and 10.23 MHz: the floating source MPF, MNF of the left branch is near triode there, with MNF off, and its VDS, which sets the margin, is balanced between two nearly equal currents. The model puts that VDS at 0.20 V and an ngspice operating point of the schematic at 0.32 V; with 0.32 V put into the model it reads 81.8 degrees and 9.06 MHz. These figures come from runs of tests/test_classab_search.py and of one-off scripts, not committed, on the tree committed as 28fbf9a. The error lies on the safe side of the margin, and tests/test_classab_search.py keeps the point as a listed miss, which does not fail CI.
 
 | corner | supply predicted (uA) | supply simulated (uA) | ratio | output pair predicted (uA) | high_v predicted (mV) | high_v simulated (mV) | low_v predicted (mV) | low_v simulated (mV) |
 |---|---|---|---|---|---|---|---|---|
