@@ -366,9 +366,10 @@ amplifier with positive capacitive feedback compensation*.
        bench at tt, VDD/2 and 50 pF and at tt, 0.5 V and 2 pF (margin
        within 3 degrees, GBW within 10 percent), and fails it with the
        pairs swapped. The same comparison at fs_cold, VDD/2 and 50 pF
-       misses (model 71.0 degrees, bench 84.5) and stays in that file as a
-       listed miss: the floating source of the left branch is near triode
-       there, and the model sets its VDS lower than ngspice does.
+       misses (model 71.0 degrees, bench 84.5, in runs of that test on the
+       tree committed as 28fbf9a) and stays in that file as a listed miss:
+       the floating source of the left branch is near triode there, and the
+       model sets its VDS lower than ngspice does.
    * - 19
      - A fault written as absolute widths loses its meaning when a block is
        sized again.

@@ -11,9 +11,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+from boxsizer.blocks.classab_buffer.search import LEVEL_NAMES
+
 VALUES = Path("build/signoff/classab_buffer/spec/values.csv")
 SIZING = Path("designs/classab_buffer/sizing.toml")
 LEVELS = {"inlevel=-1": "0.5 V", "inlevel=0": "VDD/2", "inlevel=1": "VDD - 0.5 V"}
+
+# The input level of each name that the sizing file's loop figures use
+INLEVELS = {name: level for level, name in LEVEL_NAMES.items()}
 
 
 class TableError(RuntimeError):
@@ -51,17 +56,17 @@ def predictions(sizing=SIZING):
 
 def model_extreme(values, figure):
     """(value, conditions) of the least of one figure of the loop model at a corner, with the
-    conditions written as the run writes them."""
-    levels = {"low": "inlevel=-1", "mid": "inlevel=0", "high": "inlevel=1"}
+    conditions written as the run writes them; ties go to the first conditions in sorted order."""
     entries = {}
     for key, value in values.items():
         if key.startswith(figure + "_"):
             level, load = key[len(figure) + 1:].rsplit("_", 1)
-            entries[f"cload={load} {levels[level]}"] = float(value)
+            if level not in INLEVELS:
+                raise TableError(f"the loop model's {key} names no input level of {sorted(INLEVELS)}")
+            entries[f"cload={load} inlevel={INLEVELS[level]}"] = float(value)
     if not entries:
         raise TableError(f"the loop model gives no {figure}")
-    best = min(entries.values())
-    return best, sorted(key for key, value in entries.items() if value == best)[0]
+    return pick(entries)
 
 
 def at_corner(values, corner):
@@ -75,10 +80,14 @@ def extreme(values, corner, greatest=False):
     entries = at_corner(values, corner)
     if not entries:
         raise TableError(f"no value at {corner}")
-    pick = max if greatest else min
-    best = pick(entries.values())
-    where = sorted(key for key, value in entries.items() if value == best)[0]
-    return best, where
+    return pick(entries, greatest)
+
+
+def pick(entries, greatest=False):
+    """(value, conditions) of the least, or greatest, of {conditions: value}; ties go to the first
+    conditions in sorted order."""
+    best = (max if greatest else min)(entries.values())
+    return best, sorted(key for key, value in entries.items() if value == best)[0]
 
 
 def conditions(where):

@@ -115,12 +115,16 @@ def test_prediction_follows_the_bias_pair(loaded, table_set):
 
 @needs_build
 def test_stored_predictions_are_what_the_model_gives(loaded, table_set):
-    """The committed sizing holds the model's prediction at every corner and crossing, to its rounding."""
+    """The committed sizing holds the model's prediction at every corner and crossing, to its
+    rounding. The search writes it from its own evaluation and `boxsizer predict` from
+    classab.predict, so both paths must agree, the swing as well."""
     for name, corner in corners().items():
         predicted = classab.predict(loaded, table_set, name, corner.vdd)
         stored = loaded.predicted[name]
         assert stored["supply_ua"] == pytest.approx(predicted.supply_ua, abs=0.01)
         assert stored["iq_out_ua"] == pytest.approx(predicted.iq_out_ua, abs=0.01)
+        assert stored["high_v"] == pytest.approx(predicted.high_v, abs=1e-5)
+        assert stored["low_v"] == pytest.approx(predicted.low_v, abs=1e-5)
 
 
 @needs_build

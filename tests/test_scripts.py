@@ -98,6 +98,23 @@ def test_classab_tied_values_take_the_first_conditions():
     assert table.extreme(values, "tt") == (60.0, "cload=20p inlevel=0")
 
 
+@pytest.mark.parametrize("first, second", [(55.5, 63.0), (63.0, 55.5)])
+def test_classab_least_model_margin_in_either_order(first, second):
+    table = classab_tables()
+    values = {"pm_deg_mid_50p": first, "pm_deg_high_2p": second, "gbw_mhz_mid_50p": 1.0}
+    value, where = table.model_extreme(values, "pm_deg")
+    assert value == 55.5
+    assert where == ("cload=50p inlevel=0" if first == 55.5 else "cload=2p inlevel=1")
+
+
+def test_classab_model_figures_missing_or_with_an_unknown_level_fail():
+    table = classab_tables()
+    with pytest.raises(table.TableError, match="gives no pm_deg"):
+        table.model_extreme({"gbw_mhz_mid_50p": 4.0}, "pm_deg")
+    with pytest.raises(table.TableError, match="names no input level"):
+        table.model_extreme({"pm_deg_middle_50p": 60.0}, "pm_deg")
+
+
 def run_classab_table(tmp_path, rows, sizing_text='[predicted.tt]\nsupply_ua = 1.0\n'):
     folder = tmp_path / "build" / "signoff" / "classab_buffer" / "spec"
     folder.mkdir(parents=True)
