@@ -1,12 +1,16 @@
-# Benches of classab_buffer: the loop-gain method of the ac bench and the post script of the op bench
+# Benches of classab_buffer: the loop-gain method of the ac bench, the margin at every level against a
+# kicked transient, and the post script of the op bench
 
+import importlib.util
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
-from tests.test_classab import BENCHES, CASES, NETLIST, corners, needs_build, simulate
+from boxsizer import ngspice
+from tests.test_classab import BENCHES, CASES, NETLIST, corners, model_lines, needs_build, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = BENCHES / "iq_ratio.py"
@@ -29,6 +33,61 @@ def test_loop_gain_with_the_loop_closed_for_dc_agrees_with_an_open_loop_run():
     assert open_loop["open_out_v"] == pytest.approx(open_loop["closed_out_v"], abs=1e-3)
     assert bench["pm_deg"] == pytest.approx(open_loop["pm_deg"], abs=0.5)
     assert bench["gbw_mhz"] == pytest.approx(open_loop["gbw_mhz"], rel=0.01)
+
+
+def load_crossings():
+    spec = importlib.util.spec_from_file_location("crossings", BENCHES / "crossings.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def level_falls(netlist, corner, cload, level_mv):
+    """Every fall (frequency in Hz, margin in degrees) of the ac_levels bench at one level, and the
+    least margin over every level, from one run of the bench."""
+    crossings = load_crossings()
+    deck = BENCHES / "ac_levels.sp"
+    text = ngspice.render_bench(deck, netlist, models=model_lines(corner), vdd=corner.vdd, cload=cload)
+    with tempfile.TemporaryDirectory(prefix="ac-levels-") as folder:
+        ngspice.batch(text, deck, folder, timeout=300)
+        falls = crossings.falls(*crossings.read_loop(Path(folder) / f"loop_{level_mv}"))
+        least = crossings.least_margin(folder, corner.vdd)
+    return falls, least
+
+
+def kicked(netlist, corner, cload, vin):
+    """Peak-to-peak output in mV from 2.5 us to 3.5 us after a kick, and its frequency in Hz."""
+    deck = CASES / "kick.sp"
+    text = ngspice.render_bench(deck, netlist, models=model_lines(corner), vdd=corner.vdd, cload=cload, vin=vin)
+    with tempfile.TemporaryDirectory(prefix="kick-") as folder:
+        done = ngspice.batch(text, deck, folder, timeout=300)
+        rows = [[float(value) for value in line.split()] for line in (Path(folder) / "kick_out").read_text().splitlines()]
+    ring = ngspice.parse(done.stdout, ("ring_mv",), deck.name)["ring_mv"]
+
+    # Count the rising passes through the middle of the window's swing
+    times, values = [row[0] for row in rows], [row[1] for row in rows]
+    middle = (max(values) + min(values)) / 2
+    rises = [times[index] for index in range(1, len(values)) if values[index - 1] < middle <= values[index]]
+    frequency = (len(rises) - 1) / (rises[-1] - rises[0]) if len(rises) > 2 else 0.0
+    return ring, frequency
+
+
+UNSTABLE = CASES / "unstable_follower.spice"
+
+
+@needs_build
+def test_a_negative_margin_at_a_later_fall_is_an_oscillation_at_that_frequency():
+    """The follower as sized before this row, at ff_cold with 1.15 V and 10 pF: the bench reads a
+    second fall with a negative margin, and a kicked transient keeps ringing near its frequency."""
+    corner = corners()["ff_cold"]
+    falls, least = level_falls(UNSTABLE, corner, "10p", 1150)
+    print(f"ac_levels: falls at 1.15 V {[(round(f / 1e6, 2), round(m, 1)) for f, m in falls]}, least {least}")
+    assert len(falls) == 2 and falls[-1][1] < 0
+    assert least[0] < 0
+    ring, frequency = kicked(UNSTABLE, corner, "10p", 1.15)
+    print(f"kick: {ring:.2f} mV peak to peak at {frequency / 1e6:.1f} MHz")
+    assert ring > 10
+    assert frequency == pytest.approx(falls[-1][0], rel=0.2)
 
 
 def run_script(tmp_path, log_text, sizing_text=SIZING_TEXT, corner="tt", sizing=True):

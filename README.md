@@ -67,7 +67,7 @@ A rule class without a wide line in the cell is reported as none found. The test
 
 ## Specification
 
-The specification of each block is signoff/BLOCK.limits.toml, a copy of the locked file, which signoff/BLOCK.toml includes. Its corners, binding rows and stretch rows are read there. signoff/pcf_ota.toml and signoff/classab_buffer.toml add the same six corner crossings (slow and cold, fast and hot at 3.0 V, slow transistors with bcs capacitors, fast transistors with wcs capacitors, and each skewed corner at the other temperature), at which every row without a corner list of its own must hold as well. signoff/classab_buffer.toml also adds binding rows of the project's own for the buffer: phase_margin_loads, gbw_loads, iq_max and start_up.
+The specification of each block is signoff/BLOCK.limits.toml, a copy of the locked file, which signoff/BLOCK.toml includes. Its corners, binding rows and stretch rows are read there. signoff/pcf_ota.toml and signoff/classab_buffer.toml add the same six corner crossings (slow and cold, fast and hot at 3.0 V, slow transistors with bcs capacitors, fast transistors with wcs capacitors, and each skewed corner at the other temperature), at which every row without a corner list of its own must hold as well. signoff/classab_buffer.toml also adds binding rows of the project's own for the buffer: phase_margin_loads, gbw_loads, margin_all_levels, iq_max and start_up.
 
 ## Repository
 
@@ -80,7 +80,7 @@ The specification of each block is signoff/BLOCK.limits.toml, a copy of the lock
 | scripts/ | report scripts that write the result tables of the notes in doc |
 | layout_checks/ | KLayout Python scripts for the guard rings, LU.b and the spacing beside wide metal |
 | benches/pcf_ota/ | ngspice benches that signoff runs, and the bench of the Verilog-A model with the netlist that wraps it |
-| benches/classab_buffer/ | ngspice benches of the buffer wired as a follower, and the post script of its op bench |
+| benches/classab_buffer/ | ngspice benches of the buffer wired as a follower, the post script of its op bench and the one that reads the margin at every crossing |
 | benches/devices/ | operating-point decks behind the hand sizing |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | unit tests, test cases written here (tests/cases) and fault patches (tests/faults) |

@@ -45,6 +45,7 @@ boxsizer.classab solves the buffer's DC point from the device tables at every co
 | benches/classab_buffer/op.sp, iq_ratio.py | supply current at rest and its ratio to the prediction |
 | benches/classab_buffer/swing.sp | the follower driven to each rail into 10 kOhm to VDD/2: high_v and low_v |
 | benches/classab_buffer/ac.sp | the loop gain of the follower, closed for DC through a 1 MH inductor and fed through a 1 F capacitor at INN, at input levels 0.5 V, VDD/2 and VDD - 0.5 V and loads of 2 to 50 pF: pm_deg, gbw_mhz |
+| benches/classab_buffer/ac_levels.sp, crossings.py | the same loop gain swept to 10 GHz at every input level from 0.5 V to VDD - 0.5 V in 0.05 V steps and at VDD/2, and the post script that reads the margin at every downward 0 dB crossing: pm_least_deg, with the level (pm_least_vin_v) and frequency (pm_least_mhz) where it lies, and the most crossings at one level (falls_most) |
 | benches/classab_buffer/tran.sp | power-up from 0 V in 10 us (start_error_mv), and a 1 V step at 10 and 50 pF (overshoot and 0.1 percent settling) |
 | signoff/classab_buffer.toml | benches, the project's binding rows, the six crossings and the planted fault |
 | tests/faults/classab_bias.py, .patch | the fault on the class-AB bias pair and the script that writes it |
@@ -53,7 +54,7 @@ tests/test_classab_benches.py compares the ac bench's loop gain with an open-loo
 
 ## Rows
 
-The specification's binding rows are quiescent_current, swing_high and swing_low. signoff/classab_buffer.toml adds rows of the project's own: phase_margin_loads (at least 50 degrees) and gbw_loads (at least 2 MHz) at every load of 2, 10, 20 and 50 pF and input level, iq_max (at most 250 uA) and start_up (at most 10 mV at every input level, without load and with 10 kOhm). Each row holds at the five corners of the specification and at the six crossings. Until the layout exists, signoff judges each row on the schematic through the item ROW/schematic, and the row itself stands in signoff/pending.
+The specification's binding rows are quiescent_current, swing_high and swing_low. signoff/classab_buffer.toml adds rows of the project's own: phase_margin_loads (at least 50 degrees) and gbw_loads (at least 2 MHz) at every load of 2, 10, 20 and 50 pF and input level, margin_all_levels (at least 50 degrees at every downward 0 dB crossing up to 10 GHz, at every input level of the ac_levels bench and loads of 2, 5, 10, 20 and 50 pF), iq_max (at most 250 uA) and start_up (at most 10 mV at every input level, without load and with 10 kOhm). Each row holds at the five corners of the specification and at the six crossings. Until the layout exists, signoff judges each row on the schematic through the item ROW/schematic, and the row itself stands in signoff/pending.
 
 ## Sizing by the tool
 
