@@ -1,5 +1,5 @@
 # Predicted against simulated quiescent point and swing of classab_buffer, and its least
-# margin and GBW at every corner
+# margin and GBW at every corner, at the three levels and at every level
 #
 # Prints the tables of doc/classab_buffer.md from the spec/values.csv that the last
 # `signoff run signoff/classab_buffer.toml` left and the predictions stored in
@@ -128,6 +128,24 @@ def tables(found, predicted, loop=None):
             cells += [f"{value:.2f}", conditions(where)]
         cells += [f"{start:.2f}", conditions(start_at).replace("rload=10000.0", "10 kOhm").replace("rload=1000000000000.0", "no load")]
         lines.append("| " + " | ".join(cells) + " |")
+    if "margin_all_levels" in found:
+        lines += ["", "| corner | least margin at every level (deg) | at | input level (V) |"
+                  + (" model (deg) | at | input level (V) |" if loop else ""),
+                  "|---|---|---|---|" + ("---|---|---|" if loop else "")]
+        for corner in predicted:
+            margin, where = extreme(found["margin_all_levels"], corner)
+            try:
+                level = found["margin_all_levels_vin"][f"{corner} {where}"]
+            except KeyError:
+                raise TableError(f"no margin_all_levels_vin at {corner} {where}") from None
+            cells = [corner, f"{margin:.1f}", conditions(where), f"{level:.2f}"]
+            if loop:
+                try:
+                    model = loop[corner]
+                    cells += [f"{model['pm_least_deg']:.1f}", f"{model['pm_least_load_pf']:g}p", f"{model['pm_least_vin_v']:.2f}"]
+                except KeyError as error:
+                    raise TableError(f"the sizing file's [loop.{corner}] has no {error.args[0]}") from None
+            lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 

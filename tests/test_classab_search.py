@@ -10,7 +10,7 @@ import pytest
 
 from boxsizer import classab, optimize, sizing, tables
 from boxsizer.blocks.classab_buffer import loop, search
-from tests.test_classab import BENCHES, SIZING, TABLES, corners, needs_build, simulate
+from tests.test_classab import BENCHES, NETLIST, SIZING, TABLES, corners, needs_build, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "designs" / "classab_buffer" / "spec.toml"
@@ -58,7 +58,7 @@ def agrees(model, bench):
             and abs(model[1] / 1e6 - bench["gbw_mhz"]) <= GBW_SHARE * bench["gbw_mhz"])
 
 
-POINTS = [("tt", 0, "50p"), ("tt", -1, "2p")]
+POINTS = [("tt", 0, "50p"), ("tt", -1, "2p"), ("fs_cold", 0, "50p")]
 
 
 @needs_build
@@ -72,30 +72,143 @@ def test_loop_model_agrees_with_the_ac_bench(table_set, name, level, load):
     assert agrees((float(model[0]), float(model[1])), bench)
 
 
-# Listed miss: at fs_cold with the input at VDD/2 and 50 pF the model reads 71.0 degrees and
-# 10.23 MHz, the bench 84.5 degrees and 9.02 MHz. The floating source MPF, MNF of the left branch
-# is near triode there (MNF off), and its VDS, which sets the margin, is balanced between nearly
-# equal currents: the model puts it at 0.20 V and an ngspice operating point at 0.32 V. With the
-# VDS of the operating point put into the model it reads 81.8 degrees and 9.06 MHz. The error lies
-# on the safe side of the margin, and the case stays in as a miss that does not fail CI.
-MISSED_POINTS = [("fs_cold", 0, "50p")]
+def swapped_agrees(table_set, sizing_path, netlist, name, level, load):
+    """Whether a model of the sizing with the two pairs' values swapped passes the comparison."""
+    corner = corners()[name]
+    values, cm = model_inputs(table_set, sizing_path, name, corner.vdd / 2 + level * (corner.vdd / 2 - 0.5))
+    values["npair"], values["ppair"] = values["ppair"], values["npair"]
+    model = loop.margin_and_gbw(loop.loop_gain(values, cm, 1e4, float(load[:-1]) * 1e-12))
+    bench = simulate(BENCHES / "ac.sp", corner, ("pm_deg", "gbw_mhz"), netlist, inlevel=level, cload=load)
+    print(f"{name} inlevel={level} {load}: swapped model {float(model[0]):.2f} deg {float(model[1]) / 1e6:.3f} MHz, "
+          f"bench {bench['pm_deg']:.2f} deg {bench['gbw_mhz']:.3f} MHz")
+    return agrees((float(model[0]), float(model[1])), bench)
+
+
+# At 0.5 V only the PMOS pair conducts, so a model that takes the NMOS pair's values there is
+# caught: on the committed sizing at ff_cold with 50 pF, and on the sizing before
+# margin_all_levels, whose pairs differ more, at tt with 2 pF
+SWAPPED_POINTS = [("committed", "ff_cold", -1, "50p"), ("unstable", "tt", -1, "2p")]
 
 
 @needs_build
-@pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: the loop model's margin at fs_cold, VDD/2, 50 pF "
-                   "is 13 degrees below the bench's, from the bias of the left branch's floating source")
-@pytest.mark.parametrize("name, level, load", MISSED_POINTS)
-def test_loop_model_agrees_with_the_ac_bench_at_fs_cold(table_set, name, level, load):
-    test_loop_model_agrees_with_the_ac_bench(table_set, name, level, load)
+@pytest.mark.parametrize("which, name, level, load", SWAPPED_POINTS)
+def test_loop_model_with_the_pairs_swapped_fails_the_comparison(table_set, which, name, level, load):
+    sizing_path, netlist = (SIZING, NETLIST) if which == "committed" else (UNSTABLE_SIZING, UNSTABLE_NETLIST)
+    assert not swapped_agrees(table_set, sizing_path, netlist, name, level, load)
+
+
+# Listed miss: the committed sizing draws both tails at 7.5 uA, so at tt with 2 pF the swapped
+# model reads 84.5 degrees and 3.871 MHz against the bench's 87.5 degrees and 3.836 MHz, inside
+# the comparison's 3 degrees and 10 percent
+@needs_build
+@pytest.mark.xfail(strict=False, raises=AssertionError, reason="listed miss: on the committed sizing the swapped pairs "
+                   "move the margin at tt, 0.5 V, 2 pF by 2.9 degrees, inside the comparison's bounds")
+def test_loop_model_with_the_pairs_swapped_fails_the_comparison_at_tt_with_2_pf(table_set):
+    assert not swapped_agrees(table_set, SIZING, NETLIST, "tt", -1, "2p")
+
+
+def test_loop_gains_of_every_load_equal_the_solution_with_the_load_in_place(table_set):
+    """One solution without the load capacitor, scaled for each load, against a solution per load."""
+    values, cm = model_values(table_set, "ff_cold", 0)
+    loads = np.array([2e-12, 10e-12, 50e-12])
+    every = loop.loop_gains(values, cm, 1e4, loads)
+    for index, load in enumerate(loads):
+        direct = loop.loop_gain(values, cm, 1e4, load)
+        assert np.max(np.abs(every[..., index, :] - direct) / np.abs(direct)) < 1e-9
+
+
+def gain_of(magnitude_db, phase_deg):
+    return 10 ** (np.asarray(magnitude_db) / 20) * np.exp(1j * np.radians(phase_deg))
+
+
+def two_falls(first_phase, second_phase):
+    """A loop gain on the model's frequencies that falls through 0 dB near 1 MHz, rises to +3 dB
+    near 30 MHz and falls again, with the phase of each fall given."""
+    frequencies = loop.FREQUENCIES
+    decades = np.log10(frequencies)
+    magnitude = np.interp(decades, [1, 6, 7, 7.5, 8, 9.5], [120, -1, -6, 3, -10, -40])
+    phase = np.interp(decades, [1, 5.9, 6.1, 7.4, 7.55, 8.1, 9.5],
+                      [-90, first_phase, first_phase, -120, second_phase, second_phase, -250])
+    return gain_of(magnitude, phase)
+
+
+@pytest.mark.parametrize("first, second, least", [(-150, -100, 30), (-100, -150, 30)])
+def test_the_least_margin_over_every_fall_is_taken_in_either_order(first, second, least):
+    margin, unity, peak = loop.loop_figures(two_falls(first, second)[None, :])
+    assert margin[0] == pytest.approx(least, abs=0.5)
+    assert unity[0] == pytest.approx(10 ** (1 + 5 * 120 / 121), rel=0.05)
+    assert peak[0] == pytest.approx(3.0, abs=0.3)
+
+
+@pytest.mark.parametrize("low, high", [(-2.0, -6.0), (-6.0, -2.0)])
+def test_the_greatest_local_maximum_above_the_first_fall_is_taken_in_either_order(low, high):
+    """Two bumps below 0 dB past a crossing near 1 MHz; the greatest one is the peak."""
+    decades = np.log10(loop.FREQUENCIES)
+    magnitude = np.interp(decades, [1, 6, 7, 7.3, 7.6, 8, 8.3, 9.5], [120, -1, -10, low, -12, -15, high, -40])
+    margin, unity, peak = loop.loop_figures(gain_of(magnitude, np.full(decades.shape, -100.0))[None, :])
+    assert peak[0] == pytest.approx(max(low, high), abs=0.3)
+    assert margin[0] == pytest.approx(80.0, abs=0.1)
+
+
+@pytest.mark.parametrize("bump, falls", [(0.1, 2), (-0.1, 1)])
+def test_a_bump_just_past_0_db_is_a_second_fall(bump, falls):
+    """A bump just above 0 dB falls a second time, with the margin of its phase there; one just
+    below is a peak of that height and leaves the first fall's margin."""
+    decades = np.log10(loop.FREQUENCIES)
+    magnitude = np.interp(decades, [1, 6, 7, 7.5, 8, 9.5], [120, -1, -6, bump, -10, -40])
+    phase = np.where(decades < 7, -100.0, -200.0)
+    margin, _, peak = loop.loop_figures(gain_of(magnitude, phase)[None, :])
+    assert peak[0] == pytest.approx(bump, abs=0.05)
+    assert margin[0] == pytest.approx(-20.0 if falls == 2 else 80.0, abs=0.1)
+
+
+def test_a_loop_without_a_local_maximum_has_no_peak():
+    gain = 1000 / (1 + 1j * loop.FREQUENCIES / 1e3)
+    assert loop.loop_figures(gain[None, :])[2][0] == loop.NO_PEAK_DB
+
+
+UNSTABLE_SIZING = ROOT / "tests" / "cases" / "classab_buffer" / "unstable_sizing.toml"
+UNSTABLE_NETLIST = ROOT / "tests" / "cases" / "classab_buffer" / "unstable_follower.spice"
+
+
+def model_inputs(table_set, sizing_path, name, vin):
+    """Small-signal values and compensation capacitance of a sizing at a corner and input level."""
+    loaded = sizing.load(sizing_path)
+    corner = corners()[name]
+    groups = {group: classab.Group(table_set, name, sized) for group, sized in loaded.groups.items()}
+    guesses = classab.mirror_guesses(loaded.groups, loaded.ibias_ua * 1e-6, loaded.topology)
+    point = classab.operating_point(groups, loaded.ibias_ua * 1e-6, corner.vdd, vin, (vin - corner.vdd / 2) / 1e4, guesses)
+    return loop.small_signal(groups, point), optimize.capacitor(corner, loaded.cc_w_um)
+
+
+def model_at(table_set, sizing_path, name, vin, load):
+    """The loop model's margin, unity-gain frequency and peak of a sizing at one level and load."""
+    values, cm = model_inputs(table_set, sizing_path, name, vin)
+    return [float(figure) for figure in loop.loop_figures(loop.loop_gain(values, cm, 1e4, load))]
 
 
 @needs_build
-def test_loop_model_with_the_pairs_swapped_fails_the_comparison(table_set):
-    """At 0.5 V only the PMOS pair conducts, so a model that takes the NMOS pair's gm there is caught."""
-    values, cm = model_values(table_set, "tt", -1, swap=True)
-    model = loop.margin_and_gbw(loop.loop_gain(values, cm, 1e4, 2e-12))
-    bench = simulate(BENCHES / "ac.sp", corners()["tt"], ("pm_deg", "gbw_mhz"), inlevel=-1, cload="2p")
-    assert not agrees((float(model[0]), float(model[1])), bench)
+def test_the_loop_model_sees_the_second_crossing_of_the_follower_that_oscillates(table_set):
+    """The sizing before margin_all_levels at ff_cold_wcs, 1.15 V and 10 pF: the bench falls twice,
+    the second time with a negative margin, and the model's peak lies above 0 dB within 15
+    percent of that fall's frequency. On the committed sizing the model keeps the peak guard."""
+    from tests.test_classab_benches import level_falls
+
+    corner = corners()["ff_cold_wcs"]
+    falls, _ = level_falls(UNSTABLE_NETLIST, corner, "10p", 1150)
+    margin, unity, peak = model_at(table_set, UNSTABLE_SIZING, "ff_cold_wcs", 1.15, 10e-12)
+    frequencies = loop.FREQUENCIES
+    gain = loop.loop_gain(*model_inputs(table_set, UNSTABLE_SIZING, "ff_cold_wcs", 1.15), 1e4, 10e-12)
+    above = frequencies > unity * 1.5
+    peak_at = frequencies[above][np.argmax(np.abs(gain[above]))]
+    print(f"bench falls {[(round(f / 1e6, 1), round(m, 1)) for f, m in falls]}; model margin {margin:.1f} deg, "
+          f"unity {unity / 1e6:.2f} MHz, peak {peak:.2f} dB at {peak_at / 1e6:.1f} MHz")
+    assert len(falls) == 2 and falls[1][1] < 0
+    assert peak > 0 and margin < 50
+    assert peak_at == pytest.approx(falls[1][0], rel=0.15)
+    guard = optimize.load_spec(SPEC).guard["peak_db"]
+    assert model_at(table_set, SIZING, "ff_cold_wcs", 1.15, 10e-12)[2] <= -guard
+
 
 
 def test_margin_and_gbw_of_a_single_pole_loop():
@@ -117,8 +230,14 @@ def test_margin_and_gbw_of_a_single_pole_loop():
 
 @pytest.fixture(scope="module")
 def committed(spec):
-    """The committed sizing in the variables of the search, and its evaluation."""
+    """The committed sizing in the variables of the search."""
     return search.variables_of(sizing.load(SIZING))
+
+
+@pytest.fixture(scope="module")
+def base(spec, table_set, committed):
+    """The evaluation of the committed sizing with the input's own limits."""
+    return optimize.evaluate(committed[None, :], spec, table_set)
 
 
 def evaluate_at(spec, table_set, x, **limits):
@@ -134,10 +253,9 @@ def slack_of(evaluation, name):
 
 
 @needs_build
-@pytest.mark.parametrize("row", ["iq_max", "swing_high", "swing_low", "phase_margin_loads", "gbw_loads"])
-def test_a_sizing_just_past_a_limit_is_rejected_and_one_just_inside_is_kept(spec, table_set, committed, row):
+@pytest.mark.parametrize("row", ["iq_max", "swing_high", "swing_low", "phase_margin_loads", "gbw_loads", "margin_all_levels"])
+def test_a_sizing_just_past_a_limit_is_rejected_and_one_just_inside_is_kept(spec, table_set, committed, base, row):
     """Each row's limit is moved to 1 percent either side of what the sizing gives with its guard band."""
-    base = optimize.evaluate(committed[None, :], spec, table_set)
     figures = {corner: record for corner, record in base.figures.items()}
     guard = spec.guard
     name = row
@@ -155,6 +273,10 @@ def test_a_sizing_just_past_a_limit_is_rejected_and_one_just_inside_is_kept(spec
         worst = min(float(v[0]) for r in figures.values() for k, v in r.items() if k.startswith("pm_deg_"))
         edge = worst - guard["pm_deg"]
         inside, past = {name: edge - 0.01 * abs(edge)}, {name: edge + 0.01 * abs(edge)}
+    elif name == "margin_all_levels":
+        worst = min(float(r["pm_least_deg"][0]) for r in figures.values())
+        edge = worst - guard["pm_deg"]
+        inside, past = {name: edge - 0.01 * abs(edge)}, {name: edge + 0.01 * abs(edge)}
     else:
         worst = min(float(v[0]) for r in figures.values() for k, v in r.items() if k.startswith("gbw_mhz_"))
         edge = worst / (1 + guard["gbw_fraction"])
@@ -164,8 +286,38 @@ def test_a_sizing_just_past_a_limit_is_rejected_and_one_just_inside_is_kept(spec
 
 
 @needs_build
-def test_a_saturation_margin_just_past_the_sizing_is_rejected(spec, table_set, committed):
-    base = optimize.evaluate(committed[None, :], spec, table_set)
+def test_a_peak_guard_just_past_the_sizing_is_rejected(spec, table_set, committed, base):
+    """The guard is moved to 0.05 dB either side of the greatest peak of the committed sizing."""
+    most = max(float(record["peak_most_db"][0]) for record in base.figures.values())
+    for guard, holds in ((-most - 0.05, True), (-most + 0.05, False)):
+        changed = dataclasses.replace(spec, guard=dict(spec.guard, peak_db=guard))
+        found = optimize.evaluate(committed[None, :], changed, table_set)
+        columns = [index for index, label in enumerate(found.labels) if label[0].startswith("loop_peak:")]
+        assert (np.min(found.slack[0, columns]) >= 0) == holds
+
+
+def test_the_levels_of_the_search_hold_each_distance_from_both_rails_once(spec):
+    levels = search.all_levels(spec, 3.3)
+    assert list(levels[:3]) == pytest.approx([0.5, 1.65, 2.8])
+    assert sorted(levels[3:]) == pytest.approx(sorted(d for x in spec.from_rail_v for d in (x, 3.3 - x)))
+    changed = dataclasses.replace(spec, settings=dataclasses.replace(spec.settings, from_rail_v=(0.5, 1.0, 1.5)))
+    assert sorted(search.all_levels(changed, 3.0)) == pytest.approx([0.5, 1.0, 1.5, 2.0, 2.5])
+
+
+@needs_build
+def test_a_class_ab_share_just_past_the_sizing_is_rejected(spec, table_set, committed, base):
+    """The least share of the branch in either class-AB transistor at rest, moved 1 percent either side."""
+    least = min(float(record["ab_share"][0]) for record in base.figures.values())
+    for scale, holds in ((0.99, True), (1.01, False)):
+        changed = dataclasses.replace(spec.settings, class_ab_share=least * scale)
+        found = optimize.evaluate(committed[None, :], dataclasses.replace(spec, settings=changed), table_set)
+        columns = [index for index, label in enumerate(found.labels) if label[0] == "class_ab_share"]
+        assert len(columns) == len(spec.corners)
+        assert (np.min(found.slack[0, columns]) >= 0) == holds
+
+
+@needs_build
+def test_a_saturation_margin_just_past_the_sizing_is_rejected(spec, table_set, committed, base):
     columns = [i for i, label in enumerate(base.labels) if label[0].startswith("saturation:")]
     least = float(np.min(base.slack[0, columns]))
     margin = spec.saturation_margin_v * (1 + least)
@@ -177,7 +329,7 @@ def test_a_saturation_margin_just_past_the_sizing_is_rejected(spec, table_set, c
 
 @needs_build
 @pytest.mark.parametrize("levels", [(-1, 0, 1), (1, 0, -1), (0, 1, -1)])
-def test_least_margin_and_gbw_levels_in_any_order(spec, table_set, committed, levels):
+def test_least_margin_and_gbw_levels_in_any_order(spec, table_set, committed, base, levels):
     """The least margin of the committed sizing is at VDD/2 and its least GBW at an end, whatever
     the order of the levels in the rows."""
     changed = dataclasses.replace(spec.settings, levels=levels)
@@ -185,8 +337,7 @@ def test_least_margin_and_gbw_levels_in_any_order(spec, table_set, committed, le
     record = evaluation.figures["tt"]
     assert search.least(record, "pm_deg")[0] == "mid"
     assert search.least(record, "gbw_mhz")[0] in ("low", "high")
-    assert search.least(record, "gbw_mhz") == search.least(
-        optimize.evaluate(committed[None, :], spec, table_set).figures["tt"], "gbw_mhz")
+    assert search.least(record, "gbw_mhz") == search.least(base.figures["tt"], "gbw_mhz")
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
@@ -215,6 +366,14 @@ def spec_with(tmp_path, change):
     ("ibias_ua = 10.0", "", "bias.ibias_ua"),
     ("dn1_w = 2.0", "dn1_w = 200.0", "start.dn1_w"),
     ("generations = 20", "", "search.generations"),
+    ("class_ab_share = 0.3", "", "design.class_ab_share"),
+    ("class_ab_share = 0.3", "class_ab_share = 0.6", "design.class_ab_share"),
+    ("peak_db = 3.0", "", "guard.peak_db"),
+    ("peak_db = 3.0", "peak_db = 30.0", "guard.peak_db"),
+    ("from_rail_v = [0.75, 1.0, 1.25]", "", "levels.from_rail_v"),
+    ("from_rail_v = [0.75, 1.0, 1.25]", "from_rail_v = [0.75, 1.6]", "levels.from_rail_v"),
+    ("from_rail_v = [0.75, 1.0, 1.25]", "from_rail_v = ['one']", "levels.from_rail_v"),
+    ("[levels]\nfrom_rail_v = [0.75, 1.0, 1.25]", "", "levels"),
 ])
 def test_a_missing_or_garbled_field_is_named(tmp_path, monkeypatch, old, new, field):
     monkeypatch.chdir(ROOT)
@@ -232,6 +391,16 @@ def test_rows_without_the_loads_are_refused(tmp_path, monkeypatch):
                                    'at = {inlevel = [-1, 0, 1]}\n\n[[spec]]\nname = "gbw_loads"', 1))
     path = spec_with(tmp_path, lambda t: t.replace('config = "signoff/classab_buffer.toml"', f'config = "{config}"'))
     with pytest.raises(optimize.SpecError, match=r"spec\.phase_margin_loads\.at\.cload"):
+        optimize.load_spec(path)
+
+
+def test_a_margin_row_without_loads_is_refused(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    config = tmp_path / "classab_buffer.toml"
+    text = (ROOT / "signoff" / "classab_buffer.toml").read_text()
+    config.write_text(text.replace('at = {cload = ["2p", "5p", "10p", "20p", "50p"]}', "", 1))
+    path = spec_with(tmp_path, lambda t: t.replace('config = "signoff/classab_buffer.toml"', f'config = "{config}"'))
+    with pytest.raises(optimize.SpecError, match=r"spec\.margin_all_levels\.at\.cload"):
         optimize.load_spec(path)
 
 

@@ -139,3 +139,35 @@ def test_classab_table_fails_on_a_garbled_value(tmp_path):
 def test_classab_table_fails_on_a_missing_row(tmp_path):
     done = run_classab_table(tmp_path, ["iq,tt,181.0,uA,schematic\n"])
     assert done.returncode == 1 and "classab_table: no" in done.stderr
+
+
+def every_level_rows(first, second, level_rows=True):
+    """Rows of a run at tt that the tables need, with margin_all_levels of first at 5 pF and of
+    second at 50 pF, and the level of each."""
+    rows = ["iq,tt,181.0,uA,schematic\n", "quiescent_current,tt,1.0,,schematic\n",
+            "swing_high,tt,0.009,V,schematic\n", "swing_low,tt,0.006,V,schematic\n",
+            "phase_margin_loads,tt cload=50p inlevel=0,65.0,deg,schematic\n",
+            "gbw_loads,tt cload=2p inlevel=1,4.5,MHz,schematic\n",
+            "start_up,tt inlevel=-1 rload=1e12,0.8,mV,schematic\n",
+            f"margin_all_levels,tt cload=5p,{first},deg,schematic\n",
+            f"margin_all_levels,tt cload=50p,{second},deg,schematic\n"]
+    if level_rows:
+        rows += ["margin_all_levels_vin,tt cload=5p,1.15,V,schematic\n",
+                 "margin_all_levels_vin,tt cload=50p,2.05,V,schematic\n"]
+    return rows
+
+
+SIZING_TT = "[predicted.tt]\niq_out_ua = 120.0\nsupply_ua = 180.0\nhigh_v = 0.009\nlow_v = 0.006\n"
+
+
+@pytest.mark.parametrize("first, second", [(58.5, 62.0), (62.0, 58.5)])
+def test_classab_least_margin_at_every_level_with_its_level_in_either_order(tmp_path, first, second):
+    done = run_classab_table(tmp_path, every_level_rows(first, second), SIZING_TT)
+    assert done.returncode == 0, done.stderr
+    line = done.stdout.splitlines()[-1]
+    assert line == ("| tt | 58.5 | 5p | 1.15 |" if first == 58.5 else "| tt | 58.5 | 50p | 2.05 |")
+
+
+def test_classab_table_fails_without_the_level_of_the_least_margin(tmp_path):
+    done = run_classab_table(tmp_path, every_level_rows(58.5, 62.0, level_rows=False), SIZING_TT)
+    assert done.returncode == 1 and "no margin_all_levels_vin at tt cload=5p" in done.stderr

@@ -17,8 +17,16 @@ NODES = tuple(sorted(NETS - set(GROUND) - {DRIVEN})) + (DRIVEN,)
 INDEX = {name: index for index, name in enumerate(NODES)}
 GROUP_OF = {device: group for group, (_, devices) in topology.GROUPS.items() for device in devices}
 
-# Frequencies of the loop gain, 10 a decade from 10 Hz to 1 GHz
-FREQUENCIES = np.logspace(1, 9, 81)
+# Frequencies of the loop gain from 10 Hz to 3 GHz: one a decade up to 100 kHz, where the phase only
+# needs to be followed, 5 a decade up to 1 MHz, and 20 a decade above, which holds every unity-gain
+# frequency of the rows and the resonance of the cascode compensation that can rise above 0 dB again
+FREQUENCIES = np.concatenate([np.logspace(1, 5, 5), np.logspace(5, 6, 6)[1:], np.logspace(6, 9.5, 71)[1:]])
+
+# Frequencies solved at once, which bounds the memory of the admittance matrices
+CHUNK = 16
+
+# Loop gain of a point without a local maximum above its first crossing, in dB
+NO_PEAK_DB = -200.0
 
 
 def small_signal(groups, point, quantities=SMALL_SIGNAL):
@@ -44,7 +52,7 @@ def admittances(values, cm, load_ohm, cload, frequencies=FREQUENCIES):
     values holds the small-signal values of one device of each group as arrays over the points,
     which every device of the group takes unless values holds the device's own. cm is the
     capacitance of each compensation capacitor and cload the load, arrays over the points or
-    numbers.
+    numbers; loop_gains() passes no load and adds each one afterwards.
     """
     count = np.broadcast(*(np.asarray(v["gm"]) for v in values.values()), np.asarray(cm), np.asarray(cload)).shape
     points = int(np.prod(count)) if count else 1
@@ -116,25 +124,69 @@ def loop_gain(values, cm, load_ohm, cload, frequencies=FREQUENCIES):
     return (-voltages[..., INDEX["OUT"]]).reshape(count + (len(frequencies),))
 
 
+def loop_gains(values, cm, load_ohm, loads, frequencies=FREQUENCIES):
+    """The loop gain at each load capacitance of loads, shape (points..., loads, frequencies).
+
+    The circuit is solved once without a load capacitor, for the test signal and for a unit current
+    into OUT. A load C at OUT then scales the output to v / (1 + sC z), where v is the output
+    without it and z the impedance at OUT, so every load costs no further solution.
+    """
+    frequencies = np.asarray(frequencies)
+    driven, out = INDEX[DRIVEN], INDEX["OUT"]
+    parts = []
+    for start in range(0, len(frequencies), CHUNK):
+        matrix, count = admittances(values, cm, load_ohm, 0.0, frequencies[start:start + CHUNK])
+        inner = matrix[..., :driven, :driven]
+        sources = np.zeros(inner.shape[:-1] + (2,), dtype=complex)
+        sources[..., 0] = -matrix[..., :driven, driven]
+        sources[..., out, 1] = 1.0
+        parts.append(np.linalg.solve(inner, sources))
+    solved = np.concatenate(parts, axis=1)
+    voltage, impedance = solved[..., out, 0], solved[..., out, 1]
+    omega = 2j * np.pi * frequencies
+    capacitance = np.asarray(loads, dtype=float)[None, :, None]
+    gain = -voltage[:, None, :] / (1 + omega[None, None, :] * capacitance * impedance[:, None, :])
+    return gain.reshape(count + (len(loads), len(frequencies)))
+
+
 def margin_and_gbw(gain, frequencies=FREQUENCIES):
     """Phase margin in degrees and unity-gain frequency in Hz of loop gains over frequency.
 
-    The first fall of the magnitude through 1 is found by interpolation in log frequency, and the
-    phase, unwrapped from the lowest frequency, is read there. A loop gain that never reaches 1
+    Every fall of the magnitude through 1 is found by interpolation in log frequency, and the
+    phase, unwrapped from the lowest frequency, is read there. The margin is the least over every
+    fall, and the unity-gain frequency that of the first. A loop gain that never falls through 1
     in the range gives a margin of -180 and a unity-gain frequency of 0, which fail every bound.
     """
+    margin, unity, _ = loop_figures(gain, frequencies)
+    return margin, unity
+
+
+def loop_figures(gain, frequencies=FREQUENCIES):
+    """Least margin over every fall, unity-gain frequency of the first, and the greatest loop gain in
+    dB at a local maximum of the magnitude above the first fall (NO_PEAK_DB where it has none)."""
     magnitude = np.log(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain), axis=-1))
     above = magnitude > 0
     falls = above[..., :-1] & ~above[..., 1:]
     found = falls.any(axis=-1)
     first = np.argmax(falls, axis=-1)
-    take = lambda array, offset: np.take_along_axis(array, (first + offset)[..., None], axis=-1)[..., 0]
+
+    # Interpolate every fall in log frequency
     log_f = np.log(np.asarray(frequencies))
-    low, high = take(magnitude, 0), take(magnitude, 1)
-    share = np.where(found, low / np.where(low - high != 0, low - high, 1.0), 0.0)
-    log_unity = log_f[first] + share * (log_f[np.minimum(first + 1, len(log_f) - 1)] - log_f[first])
-    phase_at = take(phase, 0) + share * (take(phase, 1) - take(phase, 0))
-    margin = np.where(found, 180.0 + phase_at, -180.0)
-    unity = np.where(found, np.exp(log_unity), 0.0)
-    return margin, unity
+    low, high = magnitude[..., :-1], magnitude[..., 1:]
+    step = np.where(low - high != 0, low - high, 1.0)
+    share = np.where(falls, low / step, 0.0)
+    log_at = log_f[:-1] + share * np.diff(log_f)
+    phase_at = phase[..., :-1] + share * np.diff(phase, axis=-1)
+    margins = np.where(falls, 180.0 + phase_at, np.inf)
+    margin = np.where(found, np.min(margins, axis=-1), -180.0)
+    unity = np.where(found, np.exp(np.take_along_axis(log_at, first[..., None], axis=-1)[..., 0]), 0.0)
+
+    # Local maxima above the first fall
+    index = np.arange(magnitude.shape[-1])
+    peaks = np.zeros(magnitude.shape, dtype=bool)
+    peaks[..., 1:-1] = (magnitude[..., 1:-1] > magnitude[..., :-2]) & (magnitude[..., 1:-1] >= magnitude[..., 2:])
+    peaks &= index > first[..., None]
+    peaks &= found[..., None]
+    peak = np.max(np.where(peaks, magnitude, -np.inf), axis=-1) * 20 / np.log(10)
+    return margin, unity, np.maximum(peak, NO_PEAK_DB)

@@ -12,14 +12,23 @@ from . import loop, topology
 
 NAME = "classab_buffer"
 
-# Guard bands for wiring and extraction, each with its range
-GUARD = {"pm_deg": (0, 30), "gbw_fraction": (0, 1), "current_fraction": (0, 1), "swing_v": (0, 0.3)}
+# Guard bands for wiring and extraction, each with its range. peak_db keeps every local maximum of
+# the loop gain above its first crossing this far below 0 dB.
+GUARD = {"pm_deg": (0, 30), "gbw_fraction": (0, 1), "current_fraction": (0, 1), "swing_v": (0, 0.3), "peak_db": (0, 20)}
 
 # Binding rows that the block holds: the specification's swings and the project's own rows
-ROWS = {"swing_high": "max", "swing_low": "max", "phase_margin_loads": "min", "gbw_loads": "min", "iq_max": "max"}
+ROWS = {"swing_high": "max", "swing_low": "max", "phase_margin_loads": "min", "gbw_loads": "min", "iq_max": "max",
+        "margin_all_levels": "min"}
 
 # Input levels of the rows' inlevel: -1 is 0.5 V, 0 is VDD/2 and 1 is VDD - 0.5 V
 LEVEL_NAMES = {-1: "low", 0: "mid", 1: "high"}
+
+# Units of the slacks of the margin at every level and of the loop gain's peaks
+MARGIN_UNIT_DEG = 5.0
+PEAK_UNIT_DB = 3.0
+
+# Distances from either rail that the search may hold as input levels
+RAIL_DISTANCE_V = (0.5, 1.5)
 
 # Variables of the search with their bounds; the finger counts of the mirrors are whole numbers.
 # The widths of the lower diodes of the class-AB stacks, dn1_w and dp1_w, set the output
@@ -63,10 +72,13 @@ ENDS = {"low": ("ppair", "tailp"), "high": ("npair", "tailn")}
 class Settings:
     ibias_ua: float
     saturation_margin_v: float
+    class_ab_share: float
     load_ohm: float
     loads_pf: tuple
     levels: tuple
     limits: dict
+    margin_loads_pf: tuple
+    from_rail_v: tuple
     max_finger_um: float
     min_finger_um: float
 
@@ -93,19 +105,38 @@ def read_limits(spec):
     if spec.rows["gbw_loads"].at != at:
         raise SpecError(where, "spec.gbw_loads.at", "must hold the loads and levels of phase_margin_loads")
     loads_pf = tuple(picofarads(load, where, "spec.phase_margin_loads.at.cload") for load in loads)
-    return found, loads_pf, tuple(levels)
+    margin_loads = spec.rows["margin_all_levels"].at.get("cload")
+    if not isinstance(margin_loads, list) or not margin_loads:
+        raise SpecError(where, "spec.margin_all_levels.at.cload", "must list the loads")
+    margin_loads_pf = tuple(picofarads(load, where, "spec.margin_all_levels.at.cload") for load in margin_loads)
+    return found, loads_pf, tuple(levels), margin_loads_pf
+
+
+def read_levels(data, path):
+    """The input levels that the search holds besides the three of phase_margin_loads, as distances
+    from either rail in V."""
+    table = data.get("levels")
+    if not isinstance(table, dict):
+        raise SpecError(path, "levels", "must be a table with from_rail_v")
+    distances = table.get("from_rail_v")
+    low, high = RAIL_DISTANCE_V
+    if (not isinstance(distances, list) or not distances
+            or any(isinstance(d, bool) or not isinstance(d, (int, float)) or not low <= d <= high for d in distances)):
+        raise SpecError(path, "levels.from_rail_v", f"must list distances in V from {low:g} to {high:g}")
+    return tuple(sorted(float(d) for d in set(distances)))
 
 
 def read_settings(data, spec):
     """The block's own sections of the input: bias, design conditions and layout limits."""
     path = spec.path
-    limits, loads, levels = read_limits(spec)
+    limits, loads, levels, margin_loads = read_limits(spec)
     design, layout = data.get("design"), data.get("layout")
     settings = Settings(
         ibias_ua=float(number(data.get("bias"), "ibias_ua", path, "bias.", 1, 100)),
         saturation_margin_v=float(number(design, "saturation_margin_v", path, "design.", 0, 1)),
+        class_ab_share=float(number(design, "class_ab_share", path, "design.", 0.01, 0.5)),
         load_ohm=float(number(design, "load_ohm", path, "design.", 1, 1e9)),
-        loads_pf=loads, levels=levels, limits=limits,
+        loads_pf=loads, levels=levels, limits=limits, margin_loads_pf=margin_loads, from_rail_v=read_levels(data, path),
         max_finger_um=float(number(layout, "max_finger_um", path, "layout.", 2, 10)),
         min_finger_um=float(number(layout, "min_finger_um", path, "layout.", 2, 10)),
     )
@@ -233,6 +264,21 @@ def levels_of(spec, vdd):
     return np.array([vdd / 2 + level * (vdd / 2 - 0.5) for level in spec.levels])
 
 
+def all_levels(spec, vdd):
+    """The input levels of the search at a supply, in V: the three of phase_margin_loads first, then
+    each distance of from_rail_v above ground and below VDD that they do not hold already."""
+    levels = list(levels_of(spec, vdd))
+    for distance in spec.from_rail_v:
+        for level in (distance, vdd - distance):
+            if all(abs(level - held) > 1e-6 for held in levels):
+                levels.append(level)
+    return np.array(levels)
+
+
+def level_name(spec, index, vin):
+    return LEVEL_NAMES[spec.levels[index]] if index < len(spec.levels) else f"{vin:.2f}V"
+
+
 def evaluate_corner(design, spec, table_set, corner, smooth=False, shared=None):
     """Slack of every constraint of the population at one corner, and its predicted figures.
 
@@ -244,7 +290,8 @@ def evaluate_corner(design, spec, table_set, corner, smooth=False, shared=None):
     count = len(design.area_um2)
     limit, guard = spec.limits, spec.guard
     vdd = corner.vdd
-    vin = np.repeat(levels_of(spec, vdd), count)
+    levels = all_levels(spec, vdd)
+    vin = np.repeat(levels, count)
     held = []
 
     def hold(name, values, load=None):
@@ -252,9 +299,9 @@ def evaluate_corner(design, spec, table_set, corner, smooth=False, shared=None):
 
     key = (corner.table, vdd)
     if key not in shared:
-        groups = {name: classab.Group(table_set, corner.name, g.tiled(len(spec.levels)), checked=False)
+        groups = {name: classab.Group(table_set, corner.name, g.tiled(len(levels)), checked=False)
                   for name, g in design.groups.items()}
-        guesses = classab.mirror_guesses(groups_of(design, len(spec.levels)), spec.ibias_ua * 1e-6, topology)
+        guesses = classab.mirror_guesses(groups_of(design, len(levels)), spec.ibias_ua * 1e-6, topology)
         point = classab.operating_point(groups, spec.ibias_ua * 1e-6, vdd, vin, (vin - vdd / 2) / spec.load_ohm, guesses)
         values = loop.small_signal(groups, point)
         high, low, _, _ = classab.swing(groups, point, vdd)
@@ -262,7 +309,7 @@ def evaluate_corner(design, spec, table_set, corner, smooth=False, shared=None):
     point, values, high, low = shared[key]
 
     def at_level(array, index):
-        return np.broadcast_to(np.asarray(array, dtype=float), vin.shape).reshape(len(spec.levels), count)[index]
+        return np.broadcast_to(np.asarray(array, dtype=float), vin.shape).reshape(len(levels), count)[index]
 
     mid = spec.levels.index(0) if 0 in spec.levels else None
     record = {}
@@ -271,6 +318,12 @@ def evaluate_corner(design, spec, table_set, corner, smooth=False, shared=None):
         record.update(supply_ua=supply, iq_out_ua=at_level(point.iq_p, mid) * 1e6,
                       high_v=at_level(high, mid), low_v=at_level(low, mid))
         hold("iq_max", 1 - supply / (limit["iq_max"] * (1 - guard["current_fraction"])))
+
+        # Both class-AB transistors conduct at rest, so that each output gate is held by one
+        share = np.minimum(at_level(point.currents["abn"], mid), at_level(point.currents["abp"], mid)) / at_level(
+            point.currents["branch"], mid)
+        record["ab_share"] = share
+        hold("class_ab_share", (share - spec.class_ab_share) / spec.class_ab_share)
         for name, swing in (("swing_high", record["high_v"]), ("swing_low", record["low_v"])):
             hold(name, (limit[name] - guard["swing_v"] - swing) / limit[name])
 
@@ -293,17 +346,32 @@ def evaluate_corner(design, spec, table_set, corner, smooth=False, shared=None):
                 margin = at_level(point.devices[group][1] - values[group]["vdsat"], index)
                 hold(f"saturation:{group}:{end}", (margin - spec.saturation_margin_v) / spec.saturation_margin_v)
 
-    # The loop gain at every load and input level
-    cm = np.tile(optimize.capacitor(corner, design.cc_side), len(spec.levels))
-    for load in spec.loads_pf:
-        margin, unity = loop.margin_and_gbw(loop.loop_gain(values, cm, spec.load_ohm, load * 1e-12))
-        for index, level in enumerate(spec.levels):
-            name = LEVEL_NAMES[level]
-            pm, gbw = at_level(margin, index), at_level(unity, index) / 1e6
-            record[f"pm_deg_{name}_{load:g}p"] = pm
-            record[f"gbw_mhz_{name}_{load:g}p"] = gbw
-            hold(f"phase_margin_loads:{name}", (pm - limit["phase_margin_loads"] - guard["pm_deg"]) / guard["pm_deg"], load)
-            hold(f"gbw_loads:{name}", gbw / (limit["gbw_loads"] * (1 + guard["gbw_fraction"])) - 1, load)
+    # The loop gain at every load and input level: the margin is the least over every downward
+    # crossing, and every local maximum above the first crossing stays peak_db below 0 dB
+    cm = np.tile(optimize.capacitor(corner, design.cc_side), len(levels))
+    loads = sorted(set(spec.loads_pf) | set(spec.margin_loads_pf))
+    gains = loop.loop_gains(values, cm, spec.load_ohm, np.array(loads) * 1e-12)
+    margins, unities, peaks = loop.loop_figures(gains)
+    least = np.full(count, np.inf)
+    least_level, least_load, most = np.zeros(count), np.zeros(count), np.full(count, loop.NO_PEAK_DB)
+    for column, load in enumerate(loads):
+        for index, level in enumerate(levels):
+            name = level_name(spec, index, level)
+            pm, peak = at_level(margins[:, column], index), at_level(peaks[:, column], index)
+            if index < len(spec.levels) and load in spec.loads_pf:
+                gbw = at_level(unities[:, column], index) / 1e6
+                record[f"pm_deg_{name}_{load:g}p"] = pm
+                record[f"gbw_mhz_{name}_{load:g}p"] = gbw
+                hold(f"phase_margin_loads:{name}", (pm - limit["phase_margin_loads"] - guard["pm_deg"]) / guard["pm_deg"], load)
+                hold(f"gbw_loads:{name}", gbw / (limit["gbw_loads"] * (1 + guard["gbw_fraction"])) - 1, load)
+            if load in spec.margin_loads_pf:
+                hold(f"margin_all_levels:{name}", (pm - limit["margin_all_levels"] - guard["pm_deg"]) / MARGIN_UNIT_DEG, load)
+                lower = pm < least
+                least, least_level = np.where(lower, pm, least), np.where(lower, level, least_level)
+                least_load = np.where(lower, load, least_load)
+            hold(f"loop_peak:{name}", (-guard["peak_db"] - peak) / PEAK_UNIT_DB, load)
+            most = np.maximum(most, peak)
+    record.update(pm_least_deg=least, pm_least_vin_v=least_level, pm_least_load_pf=least_load, peak_most_db=most)
     return held, record
 
 
@@ -365,11 +433,15 @@ def sizing_text(spec, evaluation, command, schematic=None):
 
     # The loop figures, each as the tool evaluates it before its guard band
     lines += ["", "# Phase margin in degrees and GBW in MHz of the loop model at every input level",
-              "# (low 0.5 V, mid VDD/2, high VDD - 0.5 V) and load, before the guard bands", "",
+              "# (low 0.5 V, mid VDD/2, high VDD - 0.5 V) and load, before the guard bands. The margin is the",
+              "# least over every downward crossing. pm_least_deg is the least margin over every level and",
+              "# load that the search holds, at pm_least_vin_v and pm_least_load_pf, and peak_most_db the",
+              "# greatest local maximum of the loop gain above its first crossing.", "",
               "[loop]", f"gate_and_capacitor_area_um2 = {evaluation.area_um2[0]:.1f}"]
     for corner, record in evaluation.figures.items():
         lines += ["", f"[loop.{corner}]"]
-        lines += [f"{key} = {float(value[0]):.2f}" for key, value in record.items() if key.startswith(("pm_deg", "gbw_mhz"))]
+        lines += [f"{key} = {float(value[0]):.2f}" for key, value in record.items()
+                  if key.startswith(("pm_deg", "gbw_mhz", "pm_least", "peak_most"))]
     predictions = [classab.Prediction(corner.name, corner.vdd, float(evaluation.figures[corner.name]["iq_out_ua"][0]),
                                       float(evaluation.figures[corner.name]["supply_ua"][0]),
                                       float(evaluation.figures[corner.name]["high_v"][0]),
