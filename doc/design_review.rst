@@ -20,6 +20,7 @@ finding 20 of its fourth. Rows 18 and 19 are findings 13 and 15 of its third
 review, and rows 20 to 23 are findings 17, 18, 19 and 22 of its fourth; they
 belong to the buffer classab_buffer, whose runs are ``signoff run
 signoff/classab_buffer.toml``, on the schematic until the buffer has a layout.
+Row 24 came from runs of the buffer over its whole input range.
 Figures in the failing cases of rows 1 to 13 are quoted from those two
 sources and were not rerun for this table. Equation and table numbers refer to *High gain two-stage
 amplifier with positive capacitive feedback compensation*.
@@ -363,13 +364,12 @@ amplifier with positive capacitive feedback compensation*.
        margin with both pairs and the GBW with one, at every load and input
        level, by a loop model built from the small-signal circuit of the
        topology; ``tests/test_classab_search.py`` holds that model to the ac
-       bench at tt, VDD/2 and 50 pF and at tt, 0.5 V and 2 pF (margin
-       within 3 degrees, GBW within 10 percent), and fails it with the
-       pairs swapped. The same comparison at fs_cold, VDD/2 and 50 pF
-       misses (model 71.0 degrees, bench 84.5, in runs of that test on the
-       tree committed as 28fbf9a) and stays in that file as a listed miss:
-       the floating source of the left branch is near triode there, and the
-       model sets its VDS lower than ngspice does.
+       bench at tt, VDD/2 and 50 pF, at tt, 0.5 V and 2 pF and at fs_cold,
+       VDD/2 and 50 pF (margin within 3 degrees, GBW within 10 percent),
+       and fails it with the pairs swapped at ff_cold, 0.5 V and 50 pF. At
+       tt, 0.5 V and 2 pF the swapped model stays within the bounds on the
+       committed sizing, whose pairs run at equal currents, and that case
+       is a listed miss.
    * - 19
      - A fault written as absolute widths loses its meaning when a block is
        sized again.
@@ -439,3 +439,10 @@ amplifier with positive capacitive feedback compensation*.
      - start_up/schematic in ``signoff run signoff/classab_buffer.toml``
        at the five corners and six crossings, ss_cold among them; the
        largest error of each sizing is recorded in *classab_buffer*.
+   * - 24
+     - The follower oscillated at cold corners, input 0.9 to 1.4 V.
+     - high
+     - ff_cold, 1.15 V, 10 pF: second crossing at 88 MHz, -11.8 degrees.
+     - More summing-branch current, balanced class-AB split, loop peaks held
+       3 dB down.
+     - margin_all_levels in signoff.

@@ -23,17 +23,18 @@ The base spends its whole polish in one round that gains nothing, while this tre
 
 ## classab_buffer
 
-The run below sized the buffer with the code and inputs committed as 09b1f8d, on core 1 of the eight, while other cores ran tests and a sign-off of the buffer. Its base, 9810946, has no designs/classab_buffer/spec.toml, so only this tree was measured:
+The run below sized the buffer with the code and inputs committed as 8205c35 and, as its base, with those of 9cb7192, one after the other on core 5 of the eight, while other cores ran tests and sign-off runs of the buffer:
 
 ```
-python3 scripts/sizing_benchmark.py --base 9810946 --core 1 --spec designs/classab_buffer/spec.toml
+python3 scripts/sizing_benchmark.py --base 9cb7192 --core 5 --spec designs/classab_buffer/spec.toml
 ```
 
 | block | tree | wall (s) | of it, the search (s) | CPU (s) | peak (MB) | candidates | gate and capacitor area (um2) |
 |---|---|---|---|---|---|---|---|
-| classab_buffer | this tree | 475.8 | 453.0 | 475.6 | 1594 | 1050 | 1760 |
+| classab_buffer | 8205c35 | 841.8 | 819.0 | 841.5 | 1483 | 1050 | 1992 |
+| classab_buffer | base 9cb7192 | 534.5 | 508.0 | 531.1 | 1464 | 1050 | 1760 |
 
-The memory is within the budget and the time is not: 476 s against 60 s, eight times the budget, with 21 generations of 50 candidates at 11 corners (the search evaluates its start population once more than it has generations). Each candidate is evaluated at three input levels at once. A cProfile run of one evaluation of 84 candidates at every corner, with an earlier version of the block module whose loop model held fewer nodes, put 17 of its 26 s in the operating point, most of that in the table lookups of its bisections, and 5 s in the loop gain; the run above was not profiled. The pending row boxsizer:sizing_budget gives both blocks' figures.
+The memory is within the budget and the time is not: 842 s against 60 s, fourteen times the budget, with 21 generations of 50 candidates at 11 corners (the search evaluates its start population once more than it has generations). Each candidate is evaluated at nine input levels at once, where the base evaluates three, and that takes 1.58 times the base's time. A cProfile run of one evaluation of the 50 candidates of the start population at every corner, on the tree of 8205c35 before its class-AB share was added, put 22 of its 33 s in the operating point, most of that in the table lookups of its bisections, and 5 s in the loop gain; the run above was not profiled. The pending row boxsizer:sizing_budget gives both blocks' figures.
 
 ## Profile before the change
 
