@@ -317,6 +317,18 @@ def test_a_class_ab_share_just_past_the_sizing_is_rejected(spec, table_set, comm
 
 
 @needs_build
+def test_a_branch_that_carries_nothing_has_no_class_ab_share(spec, table_set, committed):
+    """Sinks of 5 uA under a PMOS pair of 10 uA a side leave the summing branch no current, and the
+    share is then none, not the ratio of two negative currents."""
+    x = committed.copy()
+    x[search.NAMES.index("sink_fingers")], x[search.NAMES.index("tailp_fingers")] = 2, 8
+    found = optimize.evaluate(x[None, :], spec, table_set)
+    assert all(float(record["ab_share"][0]) == 0 for record in found.figures.values())
+    columns = [index for index, label in enumerate(found.labels) if label[0] == "class_ab_share"]
+    assert np.all(found.slack[0, columns] == -1)
+
+
+@needs_build
 def test_a_saturation_margin_just_past_the_sizing_is_rejected(spec, table_set, committed, base):
     columns = [i for i, label in enumerate(base.labels) if label[0].startswith("saturation:")]
     least = float(np.min(base.slack[0, columns]))

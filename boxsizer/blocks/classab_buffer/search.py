@@ -319,11 +319,15 @@ def evaluate_corner(design, spec, table_set, corner, smooth=False, shared=None):
                       high_v=at_level(high, mid), low_v=at_level(low, mid))
         hold("iq_max", 1 - supply / (limit["iq_max"] * (1 - guard["current_fraction"])))
 
-        # Both class-AB transistors conduct at rest, so that each output gate is held by one
-        share = np.minimum(at_level(point.currents["abn"], mid), at_level(point.currents["abp"], mid)) / at_level(
-            point.currents["branch"], mid)
+        # Both class-AB transistors conduct at rest, so that each output gate is held by one. A
+        # branch that carries nothing, because the PMOS pair takes all of the sinks' current,
+        # has no share at all.
+        branch = at_level(point.currents["branch"], mid)
+        smaller = np.minimum(at_level(point.currents["abn"], mid), at_level(point.currents["abp"], mid))
+        share = np.where(branch > 0, smaller / np.where(branch > 0, branch, 1.0), 0.0)
         record["ab_share"] = share
         hold("class_ab_share", (share - spec.class_ab_share) / spec.class_ab_share)
+
         for name, swing in (("swing_high", record["high_v"]), ("swing_low", record["low_v"])):
             hold(name, (limit[name] - guard["swing_v"] - swing) / limit[name])
 
