@@ -20,7 +20,8 @@ finding 20 of its fourth. Rows 18 and 19 are findings 13 and 15 of its third
 review, and rows 20 to 23 are findings 17, 18, 19 and 22 of its fourth; they
 belong to the buffer classab_buffer, whose runs are ``signoff run
 signoff/classab_buffer.toml``, on the schematic until the buffer has a layout.
-Row 24 came from runs of the buffer over its whole input range.
+Row 24 came from runs of the buffer over its whole input range; its figures are
+those that ``tests/test_classab_benches.py`` prints for the earlier sizing.
 Figures in the failing cases of rows 1 to 13 are quoted from those two
 sources and were not rerun for this table. Equation and table numbers refer to *High gain two-stage
 amplifier with positive capacitive feedback compensation*.

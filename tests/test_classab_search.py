@@ -38,18 +38,20 @@ def monkeypatch_module():
     patch.undo()
 
 
-def model_values(table_set, name, vin_level, swap=False):
-    """Small-signal values of the committed sizing at a corner and input level (-1, 0 or 1)."""
-    loaded = sizing.load(SIZING)
+def model_inputs(table_set, sizing_path, name, vin):
+    """Small-signal values and compensation capacitance of a sizing at a corner and input level."""
+    loaded = sizing.load(sizing_path)
     corner = corners()[name]
     groups = {group: classab.Group(table_set, name, sized) for group, sized in loaded.groups.items()}
     guesses = classab.mirror_guesses(loaded.groups, loaded.ibias_ua * 1e-6, loaded.topology)
-    vin = corner.vdd / 2 + vin_level * (corner.vdd / 2 - 0.5)
     point = classab.operating_point(groups, loaded.ibias_ua * 1e-6, corner.vdd, vin, (vin - corner.vdd / 2) / 1e4, guesses)
-    values = loop.small_signal(groups, point)
-    if swap:
-        values["npair"], values["ppair"] = values["ppair"], values["npair"]
-    return values, optimize.capacitor(corner, loaded.cc_w_um)
+    return loop.small_signal(groups, point), optimize.capacitor(corner, loaded.cc_w_um)
+
+
+def model_values(table_set, name, vin_level, sizing_path=SIZING):
+    """The same at an input level of the rows (-1, 0 or 1)."""
+    vdd = corners()[name].vdd
+    return model_inputs(table_set, sizing_path, name, vdd / 2 + vin_level * (vdd / 2 - 0.5))
 
 
 def agrees(model, bench):
@@ -75,7 +77,7 @@ def test_loop_model_agrees_with_the_ac_bench(table_set, name, level, load):
 def swapped_agrees(table_set, sizing_path, netlist, name, level, load):
     """Whether a model of the sizing with the two pairs' values swapped passes the comparison."""
     corner = corners()[name]
-    values, cm = model_inputs(table_set, sizing_path, name, corner.vdd / 2 + level * (corner.vdd / 2 - 0.5))
+    values, cm = model_values(table_set, name, level, sizing_path)
     values["npair"], values["ppair"] = values["ppair"], values["npair"]
     model = loop.margin_and_gbw(loop.loop_gain(values, cm, 1e4, float(load[:-1]) * 1e-12))
     bench = simulate(BENCHES / "ac.sp", corner, ("pm_deg", "gbw_mhz"), netlist, inlevel=level, cload=load)
@@ -171,16 +173,6 @@ UNSTABLE_SIZING = ROOT / "tests" / "cases" / "classab_buffer" / "unstable_sizing
 UNSTABLE_NETLIST = ROOT / "tests" / "cases" / "classab_buffer" / "unstable_follower.spice"
 
 
-def model_inputs(table_set, sizing_path, name, vin):
-    """Small-signal values and compensation capacitance of a sizing at a corner and input level."""
-    loaded = sizing.load(sizing_path)
-    corner = corners()[name]
-    groups = {group: classab.Group(table_set, name, sized) for group, sized in loaded.groups.items()}
-    guesses = classab.mirror_guesses(loaded.groups, loaded.ibias_ua * 1e-6, loaded.topology)
-    point = classab.operating_point(groups, loaded.ibias_ua * 1e-6, corner.vdd, vin, (vin - corner.vdd / 2) / 1e4, guesses)
-    return loop.small_signal(groups, point), optimize.capacitor(corner, loaded.cc_w_um)
-
-
 def model_at(table_set, sizing_path, name, vin, load):
     """The loop model's margin, unity-gain frequency and peak of a sizing at one level and load."""
     values, cm = model_inputs(table_set, sizing_path, name, vin)
@@ -196,9 +188,9 @@ def test_the_loop_model_sees_the_second_crossing_of_the_follower_that_oscillates
 
     corner = corners()["ff_cold_wcs"]
     falls, _ = level_falls(UNSTABLE_NETLIST, corner, "10p", 1150)
-    margin, unity, peak = model_at(table_set, UNSTABLE_SIZING, "ff_cold_wcs", 1.15, 10e-12)
-    frequencies = loop.FREQUENCIES
     gain = loop.loop_gain(*model_inputs(table_set, UNSTABLE_SIZING, "ff_cold_wcs", 1.15), 1e4, 10e-12)
+    margin, unity, peak = (float(figure) for figure in loop.loop_figures(gain))
+    frequencies = loop.FREQUENCIES
     above = frequencies > unity * 1.5
     peak_at = frequencies[above][np.argmax(np.abs(gain[above]))]
     print(f"bench falls {[(round(f / 1e6, 1), round(m, 1)) for f, m in falls]}; model margin {margin:.1f} deg, "

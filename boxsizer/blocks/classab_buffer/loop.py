@@ -54,6 +54,17 @@ def admittances(values, cm, load_ohm, cload, frequencies=FREQUENCIES):
     capacitance of each compensation capacitor and cload the load, arrays over the points or
     numbers; loop_gains() passes no load and adds each one afterwards.
     """
+    conductance, capacitance, count = stamps(values, cm, load_ohm, cload)
+    return combined(conductance, capacitance, frequencies), count
+
+
+def combined(conductance, capacitance, frequencies):
+    omega = 2j * np.pi * np.asarray(frequencies)
+    return conductance[:, None] + omega[None, :, None, None] * capacitance[:, None]
+
+
+def stamps(values, cm, load_ohm, cload):
+    """Conductance and capacitance matrices over the nodes of NODES, shape (points, node, node)."""
     count = np.broadcast(*(np.asarray(v["gm"]) for v in values.values()), np.asarray(cm), np.asarray(cload)).shape
     points = int(np.prod(count)) if count else 1
     size = len(NODES)
@@ -111,9 +122,7 @@ def admittances(values, cm, load_ohm, cload, frequencies=FREQUENCIES):
         add(capacitance, top, bottom, cm)
     add(conductance, "OUT", "VSS", 1.0 / load_ohm)
     add(capacitance, "OUT", "VSS", cload)
-
-    omega = 2j * np.pi * np.asarray(frequencies)
-    return conductance[:, None] + omega[None, :, None, None] * capacitance[:, None], count
+    return conductance, capacitance, count
 
 
 def loop_gain(values, cm, load_ohm, cload, frequencies=FREQUENCIES):
@@ -133,9 +142,10 @@ def loop_gains(values, cm, load_ohm, loads, frequencies=FREQUENCIES):
     """
     frequencies = np.asarray(frequencies)
     driven, out = INDEX[DRIVEN], INDEX["OUT"]
+    conductance, capacitance, count = stamps(values, cm, load_ohm, 0.0)
     parts = []
     for start in range(0, len(frequencies), CHUNK):
-        matrix, count = admittances(values, cm, load_ohm, 0.0, frequencies[start:start + CHUNK])
+        matrix = combined(conductance, capacitance, frequencies[start:start + CHUNK])
         inner = matrix[..., :driven, :driven]
         sources = np.zeros(inner.shape[:-1] + (2,), dtype=complex)
         sources[..., 0] = -matrix[..., :driven, driven]

@@ -130,7 +130,7 @@ The third table gives margin_all_levels, the least margin over every downward cr
 | generated before margin_all_levels (tests/cases/classab_buffer/unstable_sizing.toml) | 1760 | 112 (margin_all_levels, loop_peak and class_ab_share) |
 | generated, committed | 1992 | none |
 
-The committed sizing draws both tails at 7.5 uA and the sinks of the summing stage at 17.5 uA, so that 10 uA or more runs in each cascode and in the class-AB pair. By boxsizer.classab each class-AB transistor carries 37 to 63 percent of it at rest, and the output pair 49 to 65 uA; ngspice operating points at tt, ss_cold and fs_hot give the same currents within 0.1 uA. The capacitors take 2 x 26.64 x 26.64 um2 of the area.
+The committed sizing draws both tails at 7.5 uA and the sinks of the summing stage at 17.5 uA, so that 10 uA or more runs in each cascode and in the class-AB pair. By boxsizer.classab each class-AB transistor carries 37 to 63 percent of it at rest, and the output pair 49 to 65 uA; ngspice operating points of the schematic netlist of 8205c35 at tt, ss_cold and fs_hot, run once by a script that is not committed, give the same currents within 0.1 uA. The capacitors take 2 x 26.64 x 26.64 um2 of the area.
 
 The planted fault classab_bias draws MND1 and MPD1 1.28 um long in place of 0.78 um, with the stored predictions left as they are. The model puts the supply of the patched sizing 1.320 times the stored prediction at ss_hot, its least corner, and the run's faults check found quiescent_current/schematic failing in the patched copy.
 
